@@ -4,7 +4,7 @@ cell delay-cell frequency against tail current, core with its replica loop
 * BIAS
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vboost boost 0 0
+vclamp clamp 0 0
 inbo vdd nbo 10u
 xnbo nbo nbo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ibias vdd vbn {itail}
@@ -12,7 +12,7 @@ xbias vbn vbn 0 vco_tail
 
 * CORE AND REPLICA LOOP
 xdut vdd 0 vbn vbp rep en outp outn vco_core
-xota vdd 0 rep vbp nbo en boost vco_ota
+xota vdd 0 rep vbp nbo en clamp vco_ota
 
 * BUFFER INPUT LOAD
 xlp1 0 outp 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

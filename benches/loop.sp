@@ -12,17 +12,17 @@ vtune vtune_src 0 {vtune}
 rsrc vtune_src vtune 10k
 cpin vtune 0 50f
 vamp vss_amp 0 0
-xv2i vdd 0 vtune en vbn nbo boost bias_ok vco_v2i
+xv2i vdd 0 vtune en vbn nbo clamp bias_ok vco_v2i
 xcore vdd 0 vbn vbp rep en outp outn vco_core
 xamp vdd vss_amp rep vbp amp_out nbo vco_ota_amp
-xclamp vdd 0 rep vbp en boost vco_ota_clamp
+xclamp vdd 0 rep vbp en clamp vco_ota_clamp
 
 * WIRE LOADS
 cw_vbn vbn 0 12f
 cw_vbp vbp 0 10f
 cw_rep rep 0 4f
 cw_nbo nbo 0 6f
-cw_boost boost 0 5f
+cw_clamp clamp 0 5f
 cw_bok bias_ok 0 3f
 cw_outp outp 0 6f
 cw_outn outn 0 6f

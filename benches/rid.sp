@@ -22,7 +22,7 @@ xtail dt gt 0 vco_tail
 * can be read by name even where the cell's own devices are renumbered. Its current and r_id
 * must match the cell's within 1 %, so the copy cannot drift from the cell unnoticed.
 vdc dcopy 0 dc 0.3 ac 1
-xcopy_m dcopy gt scopy 0 sky130_fd_pr__nfet_01v8 w=16 l=2.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+xcopy_m dcopy gt scopy 0 sky130_fd_pr__nfet_01v8 w=32 l=2.5 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
 xcopy_r scopy 0 0 sky130_fd_pr__res_high_po w=1.41 l=6
 
 .control

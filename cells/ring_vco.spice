@@ -1,8 +1,8 @@
 * ring_vco top level
 .subckt ring_vco VDD VSS VTUNE EN CKOUT
-xv2i VDD VSS VTUNE EN vbn nbo boost bias_ok vco_v2i
+xv2i VDD VSS VTUNE EN vbn nbo clamp bias_ok vco_v2i
 xcore VDD VSS vbn vbp rep EN outp outn vco_core
-xota VDD VSS rep vbp nbo EN boost vco_ota
+xota VDD VSS rep vbp nbo EN clamp vco_ota
 xbuf VDD VSS outp outn EN CKOUT vco_buffer
 
 * WIRE LOADS
@@ -12,7 +12,7 @@ cw_vbn vbn VSS 12f
 cw_vbp vbp VSS 10f
 cw_rep rep VSS 4f
 cw_nbo nbo VSS 6f
-cw_boost boost VSS 5f
+cw_clamp clamp VSS 5f
 cw_bok bias_ok VSS 3f
 cw_outp outp VSS 6f
 cw_outn outn VSS 6f

@@ -9,12 +9,13 @@ xin1 OUTN INP cs cs sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61
 xin2 OUTP INN cs cs sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * SYMMETRIC LOADS
-* each device carries I/2 at Vsg = swing, so W sets the swing: about 0.42 V at 55 uA (tt)
-* and 0.67 V at 100 uA (ss_cold); lvt because the regular pfet leaves no headroom at ss_cold
-xdp OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xsp OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xdn OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xsn OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* each device carries I/2 at Vsg = swing, so W/L sets the swing; lvt because the regular pfet
+* leaves no headroom at ss_cold. L = 0.45 um raises |Vt| and the overdrive at the floor, where
+* 0.35 um left VDD - VBP at five thermal voltages at ff_hot and the stage gain near sqrt(2).
+xdp OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.45 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xsp OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.45 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xdn OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.45 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xsn OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.45 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * TAIL
 xtail cs VBN VSS vco_tail
@@ -23,4 +24,9 @@ xtail cs VBN VSS vco_tail
 cw_outp OUTP VSS 2f
 cw_outn OUTN VSS 2f
 cw_cs cs VSS 1f
+
+* P-WELL
+* the pair's isolated p-well against the deep n-well on VDD, about 9 fF per 12 um device in
+* a trial extraction
+cw_pw cs VDD 18f
 .ends vco_delay

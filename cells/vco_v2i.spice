@@ -1,5 +1,5 @@
 * Tuning V-to-I with threshold-referenced floor, enable boost and bias detector
-.subckt vco_v2i VDD VSS VTUNE EN VBN NBO BOOST BIAS_OK
+.subckt vco_v2i VDD VSS VTUNE EN VBN NBO CLAMP BIAS_OK
 
 * ENABLE
 xenbp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -45,9 +45,9 @@ xpcd pc pc pcs VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 * xgm sits in its own p-well tied to ts. Its drain and the floor's share one cascode, whose
 * gate leaves xgm just saturated at VTUNE 1.4 V, ss_cold, and bounds the current above.
 xgm sum VTUNE ts ts sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrgm ts VSS VSS sky130_fd_pr__res_high_po w=1.41 l=36 ; 8.7 kOhm, about 51 uA in all at VTUNE 0.8 V, tt
+xrgm ts VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.6 ; 6.3 kOhm recentres tt after the floor and load changes
 xflc sum nb flm VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; wide, so that xfloor keeps 0.12 V of drain
-xfloor flm nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.5 l=1 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; 30 uA floor at tt, 21 uA at ff_hot
+xfloor flm nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.1 l=1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 ; about 37 uA at tt, 26 uA at ff_hot; the longer loads need it for swing at the floor
 xcas pin vcn sum VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * PMOS MIRROR
@@ -69,13 +69,17 @@ xdiode VBN VBN VSS vco_tail
 xbsink pin BOOST bsm VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrbst bsm VSS VSS sky130_fd_pr__res_high_po w=1.41 l=6 ; 1.6 kOhm
 xbcn vcn boostb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbpc pc BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpc pc BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so pc does not rise 1 V after BOOST and lift pin
 xbpf pf BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BOOST TIMER
-* BOOST is EN and not EN delayed by 0.7 RC, about 12 ns at tt
+* BOOST is EN and not EN delayed by 0.7 RC, about 12 ns at tt. CLAMP, which holds VBP at the
+* replica, runs from a second RC of twice the resistance, so VBP is released only after VBN has
+* settled from the boost. Both capacitors are emptied within 1 ns of EN falling, so that every
+* EN rise, also after a short low pulse, gets the whole start-up.
 xrdel en1 rc VSS sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kOhm
 xcdel rc VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 170 fF
+xrcr rc enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1p rcb rc VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd1n rcb rc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2p rcd rcb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -87,12 +91,25 @@ xbnn2 BOOST rcd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 xbip boostb BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbin boostb BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+xrdel2 en1 rc2 VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kOhm
+xcdel2 rc2 VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 170 fF
+xrcr2 rc2 enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1p rc2b rc2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc1n rc2b rc2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2p rc2d rc2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc2n rc2d rc2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcnp1 cn1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+xcnp2 CLAMP rc2d cn1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+xcnn1 CLAMP enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcnn2 CLAMP rc2d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * BIAS DETECTOR
 * det falls once xdetn, a short copy of the tail, sinks more than the small pf copy. BIAS_OK
 * is also held low while rcb is high, which covers a supply ramp with EN already high, and
 * during BOOST, because pf is pulled down then.
 xdetp det pf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdetn det VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdetoff det EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; else det floats low in power-down
 xokp1 ok1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xokp2 ok2 rcb ok1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xokp3 BIAS_OK det ok2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -122,4 +139,5 @@ cw_pc pc VSS 3f
 cw_vcn vcn VSS 2f
 cw_sum sum VSS 2f
 cw_rc rc VSS 1f
+cw_rc2 rc2 VSS 1f
 .ends vco_v2i
