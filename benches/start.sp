@@ -1,15 +1,17 @@
-start ring_vco from power-down, from inverted stages and from a supply ramp
+start ring_vco from power-down, from inverted stages, from a supply ramp and after short EN low pulses
 .include cells/ring_vco.spice
 .include benches/io.spice
 
 * A ramp of 1 makes VDD and EN rise together over 10 ns; otherwise VDD is steady and EN rises
-* at 0.2 ns.
-.param vtune=0 ramp=0
+* at 0.2 ns. A pulse width above zero starts EN high with the ring running and drops it for
+* that long at 40 ns, with 0.2 ns edges.
+.param vtune=0 ramp=0 width=0
 .param rise={0.1n + ramp*9.9n} base={vdd*(1 - ramp)}
+.param high0={width > 0 ? vdd : 0} low={width > 0 ? 0 : vdd}
 vdd vdd 0 pwl(0 {base} 0.1n {base} {0.1n + rise} {vdd})
 vio vio 0 pwl(0 {base} 0.1n {base} {0.1n + rise} {vdd})
 vtune vtune_src 0 {vtune}
-ven en_src 0 pwl(0 0 0.1n 0 {0.1n + rise} {vdd})
+ven en_src 0 pwl(0 {high0} 0.1n {high0} {0.1n + rise} {vdd} 40n {vdd} 40.2n {low} {40.2n + width} {low} {40.4n + width} {vdd})
 xio vio 0 vtune_src vtune en_src en ckout div vco_bench_io
 xdut vdd 0 vtune en ckout ring_vco
 
@@ -23,7 +25,7 @@ xdut vdd 0 vtune en ckout ring_vco
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(en) v(vdd)
+save v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd)
 
 foreach level 0 0.2 1.4
   alterparam vtune=$level
@@ -52,7 +54,7 @@ foreach level 0 0.2 1.4
   alterparam n4=$&stage4n
   reset
   tran 10p 100n
-  wrdata start_{$level}_down.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(en) v(vdd)
+  wrdata start_{$level}_down.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd)
 
   * EVERY STAGE INVERTED
   alterparam p1=$kickn
@@ -65,7 +67,7 @@ foreach level 0 0.2 1.4
   alterparam n4=$kickp
   reset
   tran 10p 100n
-  wrdata start_{$level}_inverted.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(en) v(vdd)
+  wrdata start_{$level}_inverted.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd)
 end
 
 * SUPPLY RAMP WITH EN HIGH
@@ -91,6 +93,35 @@ alterparam p4=$&stage4p
 alterparam n4=$&stage4n
 reset
 tran 10p 110n
-wrdata start_0_ramp.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(en) v(vdd)
+wrdata start_0_ramp.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd)
+
+* SHORT EN LOW PULSES FROM THE RUNNING STATE
+* The operating point holds the settled bias with EN high; stage 1 is set 0.3 V off balance
+* so that the ring is running long before the pulse.
+alterparam ramp=0
+foreach pulse 2n 5n 10n
+  alterparam width=$pulse
+  reset
+  op
+  let stage1p = v(xdut.xcore.s1p) + 0.15
+  let stage1n = v(xdut.xcore.s1n) - 0.15
+  let stage2p = v(xdut.xcore.s2p)
+  let stage2n = v(xdut.xcore.s2n)
+  let stage3p = v(xdut.xcore.s3p)
+  let stage3n = v(xdut.xcore.s3n)
+  let stage4p = v(xdut.outp)
+  let stage4n = v(xdut.outn)
+  alterparam p1=$&stage1p
+  alterparam n1=$&stage1n
+  alterparam p2=$&stage2p
+  alterparam n2=$&stage2n
+  alterparam p3=$&stage3p
+  alterparam n3=$&stage3n
+  alterparam p4=$&stage4p
+  alterparam n4=$&stage4n
+  reset
+  tran 10p 150n
+  wrdata start_0_pulse{$pulse}.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd)
+end
 .endc
 .end

@@ -11,7 +11,7 @@ TIME = np.linspace(0, 100e-9, 100001)
 VDD = 1.8
 
 
-def columns(rise_time=20e-9, amplitude=0.4, lag_deg=45.0, en_at=1e-9, ramp=False, vbn_tau=5e-9):
+def columns(rise_time=20e-9, amplitude=0.4, lag_deg=45.0, en_at=1e-9, ramp=False, vbn_tau=5e-9, ok_at=None):
     """A ring at 400 MHz whose envelope grows linearly from EN over rise_time."""
     envelope = amplitude * np.clip((TIME - en_at) / rise_time, 0.0, 1.0)
     phase = 2 * np.pi * 400e6 * TIME
@@ -24,9 +24,12 @@ def columns(rise_time=20e-9, amplitude=0.4, lag_deg=45.0, en_at=1e-9, ramp=False
     else:
         supply = np.full(TIME.size, VDD)
         enable = np.where(TIME > en_at, VDD, 0.0)
+    # BIAS_OK rises by default once VBN is 99 % settled, ln(100) time constants after EN
+    ok_at = en_at + vbn_tau * math.log(100) if ok_at is None else ok_at
     return {"time": TIME, "v(xdut.outp)": 1.5 + stage4 / 2, "v(xdut.outn)": 1.5 - stage4 / 2,
             "v(xdut.xcore.s3p)": 1.5 + stage3 / 2, "v(xdut.xcore.s3n)": 1.5 - stage3 / 2,
-            "v(xdut.vbn)": 0.7 * settle, "v(xdut.vbp)": VDD - (VDD - 1.3) * settle, "v(en)": enable, "v(vdd)": supply}
+            "v(xdut.vbn)": 0.7 * settle, "v(xdut.vbp)": VDD - (VDD - 1.3) * settle,
+            "v(xdut.bias_ok)": np.where(TIME > ok_at, VDD, 0.0), "v(en)": enable, "v(vdd)": supply}
 
 
 def test_case_known():
@@ -105,3 +108,53 @@ def test_garbled_record_fails(tmp_path):
     path.write_text("time v(xdut.outp)\n0 1.5\n1e-12 abc\n")
     with pytest.raises(MeasurementError):
         wave.read(path)
+
+
+def test_bias_ok_after_bias_is_clean():
+    assert start_post.case_figures(columns(), VDD, False)["bias_ok_early"] == 0.0
+
+
+def test_bias_ok_early_known():
+    # VBN reaches 90 % ln(10) time constants after EN; BIAS_OK 2 ns after EN is high too early
+    # for 5 ns * ln(10) - 2 ns = 9.51 ns
+    found = start_post.case_figures(columns(ok_at=3e-9), VDD, False)
+    assert found["bias_ok_early"] == pytest.approx(5e-9 * math.log(10) - 2e-9, abs=5e-12)
+
+
+def test_bias_ok_high_in_power_down_counts():
+    data = columns(en_at=30e-9)
+    data["v(xdut.bias_ok)"] = np.where(TIME < 10e-9, VDD, data["v(xdut.bias_ok)"])
+    assert start_post.case_figures(data, VDD, False)["bias_ok_early"] == pytest.approx(10e-9, abs=5e-12)
+
+
+def test_bias_that_never_comes_up_fails():
+    data = columns()
+    data["v(xdut.vbn)"] = np.zeros(TIME.size)
+    with pytest.raises(MeasurementError, match="VBN"):
+        start_post.case_figures(data, VDD, False)
+
+
+def test_timed_from_last_en_rise():
+    # EN high from the start, low from 30 to 40 ns; the ring restarts from the rise at 40 ns
+    data = columns(en_at=40e-9)
+    data["v(en)"] = np.where((TIME > 30e-9) & (TIME <= 40e-9), 0.0, VDD)
+    assert start_post.start_time(data, VDD, False) == pytest.approx(40e-9, abs=1e-12)
+    assert start_post.case_figures(data, VDD, False)["t_swing"] == pytest.approx(19e-9, abs=1.5e-9)
+
+
+def test_floor_ratio_known():
+    # 0.4 V peak-to-peak per side, 0.8 V differential, against 2 (1.8 - 1.3) V
+    found = start_post.case_figures(columns(), VDD, False)
+    assert found["swing_ratio"] == pytest.approx(0.8, rel=1e-3)
+    weak = start_post.case_figures(columns(amplitude=0.25), VDD, False)
+    assert weak["swing_ratio"] == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("ratios", [[0.7, 0.55], [0.55, 0.7]])
+def test_worst_ratio_either_order(ratios):
+    assert start_post.worst_ratio(ratios) == 0.55
+
+
+def test_no_floor_ratio_fails():
+    with pytest.raises(MeasurementError):
+        start_post.worst_ratio([])
