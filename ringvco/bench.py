@@ -37,12 +37,13 @@ def kit_cells():
     return path
 
 
-def whole_deck(settings, ring="ring_vco", extra=()):
+def whole_deck(settings, ring="ring_vco", extra=(), supply="{vsupply}"):
     """A deck of the whole circuit in its bench surroundings, with vtune and vsupply as parameters.
 
     EN is high from the start, so the operating point already holds the settled bias and a search
     needs no start-up in each transient. The operating point of a symmetric ring is its balanced
     state, which it would leave only slowly, so stage 1 is set unbalanced at time zero.
+    VDD and the bench's logic supply both take the value of supply, which may be a PWL.
     """
     lines = [
         f"whole ring_vco at {settings['corner']}",
@@ -53,8 +54,8 @@ def whole_deck(settings, ring="ring_vco", extra=()):
         f".include {ROOT / 'benches/io.spice'}",
         *extra,
         f".param vtune=0.8 vsupply={settings['vdd']}",
-        "vdd vdd 0 {vsupply}",
-        "vio vio 0 {vsupply}",
+        f"vdd vdd 0 {supply}",
+        f"vio vio 0 {supply}",
         "vtune vtune_src 0 {vtune}",
         "ven en_src 0 {vsupply}",
         "xio vio 0 vtune_src vtune en_src en ckout div vco_bench_io",

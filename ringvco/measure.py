@@ -207,3 +207,57 @@ def pushing(points, reference):
         raise MeasurementError(f"a frequency is missing or not positive: {frequencies}, reference {reference}")
     low, high = (100.0 * (f1 - f0) / (v1 - v0) / reference for (v0, f0), (v1, f1) in zip(points[:-1], points[1:]))
     return max(abs(low), abs(high)), low, high
+
+
+# SUPPLY STEPS
+
+def periods(time, value, level=0.0, start=None, stop=None, hysteresis=0.0):
+    """Start times and lengths of the whole periods between start and stop, from rising crossings."""
+    edges = crossings(time, value, level, "rise", hysteresis)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    return edges[:-1], np.diff(edges)
+
+
+def period_error(time, value, start, span, reference, hysteresis=0.0, min_cycles=5):
+    """Largest deviation of a single period from reference, in percent: (signed error, start of that period).
+
+    Only whole periods that begin at or after start and end by start + span count. The first must
+    begin and the last end within two reference periods of the window's edges, so a ring that
+    stops or stalls inside the window fails instead of being judged on the cycles it did run.
+    """
+    time, value = _trace(time, value)
+    if not (math.isfinite(reference) and reference > 0):
+        raise MeasurementError(f"reference period {reference} s is not positive")
+    if not span > 0:
+        raise MeasurementError(f"window of {span} s is not positive")
+    stop = start + span
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"the record ({time[0]:.4g} to {time[-1]:.4g} s) does not cover {start:.4g} to {stop:.4g} s")
+
+    begins, lengths = periods(time, value, 0.0, start, stop, hysteresis)
+    if lengths.size < min_cycles:
+        raise MeasurementError(f"{lengths.size} whole periods between {start:.4g} and {stop:.4g} s where {min_cycles} are needed")
+    if begins[0] - start > 2 * reference or stop - (begins[-1] + lengths[-1]) > 2 * reference:
+        raise MeasurementError(f"the periods cover only {begins[0]:.4g} to {begins[-1] + lengths[-1]:.4g} s of the window; the ring stalls")
+    errors = 100.0 * (lengths / reference - 1.0)
+    worst = int(np.argmax(np.abs(errors)))
+    return float(errors[worst]), float(begins[worst])
+
+
+def dynamic_pushing(steps):
+    """Dynamic supply pushing in %/V from [(supply step in V, worst period error in percent)].
+
+    Returns (figure, [each step's %/V]); each step's share is the magnitude of its error over that
+    of its step, and the figure is the largest share.
+    """
+    if not steps:
+        raise MeasurementError("no supply steps")
+    shares = []
+    for step, error in steps:
+        if not (math.isfinite(step) and math.isfinite(error)) or step == 0:
+            raise MeasurementError(f"step {step} V with period error {error} % cannot give a pushing figure")
+        shares.append(abs(error) / abs(step))
+    return max(shares), shares
