@@ -4,7 +4,7 @@ BENCH   ?= whole
 PYTHON  ?= python3
 OUT     ?= build/work
 
-.PHONY: setup main test bench signoff split curves clean
+.PHONY: setup main test bench signoff split curves layout clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -35,6 +35,13 @@ curves:
 		signoff sim $(CONFIG) curve --corner $$corner --out build/curves/$$corner -j 1 || exit 1; \
 	done
 	$(PYTHON) -m benches.plot_curves build/curves doc/tuning.png
+
+# vco_core from the kit's device generators into build/layout; Magic returns 0 when its
+# script stops on a Tcl error, so the GDS written last is the proof of a whole run
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl </dev/null
+	test -s build/layout/vco_core.gds
 
 clean:
 	rm -rf build

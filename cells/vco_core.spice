@@ -1,6 +1,11 @@
 * Four-stage ring with replica, buffer dummies and power-down kick
 .subckt vco_core VDD VSS VBN VBP REP EN OUTP OUTN
 
+* The wire loads come from the layout's extraction now (layout/vco_core.tcl). Magic extracts
+* the junction of each isolated p-well to the deep n-well, and of the deep n-well to the
+* substrate, as plain capacitors: no diode and no leakage, so a forward-biased or leaking
+* well is not seen in simulation.
+
 * RING
 * the crossing at the wrap closes the loop with an odd number of inversions
 x1 VDD VSS OUTN OUTP s1p s1n VBN VBP vco_delay
@@ -31,15 +36,4 @@ xd3m VSS s3n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58
 * toward its threshold, so it holds s1n 0.07 to 0.2 V below s1p for 0.05 to 1 uA (ss_cold to
 * ff_hot) and leaves the ring in a defined state with the tails off.
 xkick s1n EN VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* WIRE LOADS
-* stage-to-stage runs of about 30 um; the wrap runs back along the row
-cw1p s1p VSS 3f
-cw1n s1n VSS 3f
-cw2p s2p VSS 3f
-cw2n s2n VSS 3f
-cw3p s3p VSS 3f
-cw3n s3n VSS 3f
-cwop OUTP VSS 6f
-cwon OUTN VSS 6f
 .ends vco_core

@@ -19,14 +19,4 @@ xsn OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.45 nf=4 ad=1.74 as=2.6
 
 * TAIL
 xtail cs VBN VSS vco_tail
-
-* WIRE LOADS
-cw_outp OUTP VSS 2f
-cw_outn OUTN VSS 2f
-cw_cs cs VSS 1f
-
-* P-WELL
-* the pair's isolated p-well against the deep n-well on VDD, about 9 fF per 12 um device in
-* a trial extraction
-cw_pw cs VDD 18f
 .ends vco_delay

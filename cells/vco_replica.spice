@@ -7,9 +7,4 @@ xin REP VDD cs cs sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 p
 xd REP REP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.45 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xs REP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.45 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xtail cs VBN VSS vco_tail
-
-* WIRE LOADS
-cw_rep REP VSS 2f
-cw_cs cs VSS 1f
-cw_pw cs VDD 9f ; p-well against the deep n-well
 .ends vco_replica

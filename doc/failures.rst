@@ -156,3 +156,182 @@ with 76 % of 2 (VDD - VBP). Ten crossings were demanded within the last 20 ns, w
 above 250 MHz. The crossings are now counted over the last 40 ns, which holds down to 125 MHz,
 while the settled swing is still taken over the last 20 ns. A ring at 100 MHz or a flat output
 still fails (``tests/test_measure.py``).
+
+Ring at the edge of oscillation on its floor
+---------------------------------------------
+
+With loads of 12/0.35 µm the ring at VTUNE 0 and 0.2 V left VDD - VBP at about 0.21 V at
+ff_hot, five to seven thermal voltages. The load's current-source half then leaves saturation
+at the balanced point and the stage gain falls towards √2. The settled swing was 48 % of
+2 (VDD - VBP) at ff_hot, so startup_time failed there. At fs, 85 °C and 1.98 V the ring died
+15 ns after the boost and sat balanced with VDD - VBP = 0.17 V, and at ff_hot with the resistors
+at their high corner the swing collapsed to about 1 mV after the boost. The same small swing
+spread the ff_hot duty cycle under mismatch.
+
+Attempts on a copy of the first cut (``tune`` and ``start`` at the five corners, fs_hot and
+ff_hot with high passives, 37 scratch runs):
+
+1. About 13 µA more floor current: ratio 0.60 at ff_hot, but f(0.2 V) near 450 MHz. Two extra
+   dummy gates on every ring node slowed the ring by only 9 %.
+2. A current-source half longer than the diode half (0.7 against 0.35 µm): ratio 0.26.
+3. Every load at 12/0.45 µm, the floor device 25 % wider and the transconductor's resistor at
+   6.3 kΩ: ratio 0.65 to 0.80 at all seven corners, f(0.2 V) at most 346 MHz, f(1.4 V) at least
+   537 MHz. The longer loads raise |Vt| and with it the overdrive at the floor. ss_cold pushing
+   rose from 1.2 to 11.4 %/V, and start-up took 55 to 68 ns at fs_hot and at ff_hot with high
+   passives.
+
+Split runs on attempt 3 found one cause for each of its two misses:
+
+- At ss_cold and 1.62 V the loads' larger Vsg lowers VBP, 440 MHz needs 87 µA instead of
+  68 µA, and the common-source dip leaves each tail only 25 mV above the edge of saturation.
+  A tail of 32/2.5 µm (the V-to-I's diode copy is the same cell) gives 0.2 V more drain room:
+  2.39 %/V at ss_cold, with the ff_hot floor unchanged.
+- After BOOST, the cascode bias pc rose about 1.0 V and through xpac's gate lifted the mirror
+  input pin 0.13 V above its final level, nearly turning the mirror off for 20 ns while VBN
+  undershot (0.68 against 0.73 V), and the OTA meanwhile slewed VBP up 0.4 V from where the
+  clamp had left it. A weaker pc pull-down (xbpc 0.42/2 µm) and a second timer that holds the
+  VBP clamp about twice as long as BOOST brought start-up to 9.9 and 11.1 ns there.
+
+The design now combines attempt 3 with both repairs. ``start`` gives a floor ratio of 0.727 at
+ff_hot and 0.804 at tt, and startup_time 11.3 and 13.2 ns (``signoff sim`` runs build/s2_ff_hot
+and build/s2_tt). ``tune`` gives 286 and 800 MHz at ff_hot, 273 and 706 MHz at tt and 268 and
+578 MHz at ss_cold (build/s1_ff_hot, build/s1_tt, build/s1_ss_cold). The longer clamp makes
+start-up about 1 ns slower at every corner.
+
+Short EN low pulses left the ring stopped
+-----------------------------------------
+
+With the ring running, an EN low pulse of 2 to 14 ns turned the bias off within 2 ns through
+the power-down switches, but the boost timer's 170 fF discharged only through its 100 kΩ. BOOST,
+the floor's start-up pull and the VBP clamp then never fired on the next EN rise, and the ring
+took 35 to 89 ns to restart (89 ns at ss_hot after 14 ns at VTUNE 0). Both timer capacitors now
+have an NMOS to VSS on enb, so they are empty within 1 ns of EN falling and every EN rise gets
+the whole start-up. ``start`` now includes EN low pulses of 2, 5 and 10 ns from the running
+state, timed from the last EN rise: 6.3 to 7.5 ns at ff_hot and 8.3 to 9.4 ns at tt (build/s2_ff_hot,
+build/s2_tt).
+
+BIAS_OK high while the bias was down
+------------------------------------
+
+With EN low the detector node det floated, and the fall of VBN coupled it through xdetn's
+overlap to between -0.15 and -0.41 V, where it stayed. BIAS_OK then read high 0.4 to 0.9 ns
+after EN returned from a short pulse, while VBN was still below 0.16 V. A small PMOS on EN now
+holds det at VDD in power-down. The start bench prints the time during which BIAS_OK is high
+while VBN is below 90 % of its settled value, in every case: 0 ns at tt and ff_hot (build/s2_tt,
+build/s2_ff_hot).
+
+Frequency through fast supply steps
+-----------------------------------
+
+The ``step`` bench holds VTUNE at 440 MHz, steps VDD by 100 mV with 0.2 ns edges and back, and
+compares every ring period within 30 ns of each edge with the settled period at the new supply.
+With the bias network as drawn the worst period moves by about 2 % in the first cycle, and the
+error decays with the VBN diode's time constant over about 20 ns. The runs below are ``signoff
+sim ... step --schematic``, because the extracted core does not carry the net names that the
+whole-circuit decks set with .ic yet. The core schematic no longer has its wire loads and p-well
+estimate, so the earlier runs on the full schematic (build/step_base_tt, build/step_base_ss_cold,
+build/step_base_ff_hot: 20.9, 31.8 and 21.5 %/V) are not directly comparable.
+
+Split runs at tt on the full schematic (scratch, build/stepx) show where the error comes from:
+
+- VBN jumps 4 mV within the 0.2 ns edge, through the tails' gate-drain overlap from the
+  common-source nodes, which follow VDD. The degenerated tails present only about 1.3 pF, so
+  this small charge (about 5 fC) is enough.
+- The floor reference's node x lags VDD by 27 mV for about 1 ns and kicks nb by 8 mV, which
+  raises the floor current and so VBN by another 1 to 2 mV over the next 5 ns.
+- VBP lags VDD by 7 mV at the edge, because the weak-inversion OTA cannot follow it, and the
+  lag shrinks the swing.
+- With VBN and VBP held by ideal 1 µF capacitors the worst period still moved by 2.4 %/V at tt,
+  4.1 %/V at ss_cold and 2.6 %/V at ff_hot. Without the p-well estimate it was 4.0 %/V at tt.
+  This part is the core's own first cycle, when the pairs recharge their common-source nodes,
+  and no change to the bias network reaches it.
+
+Attempts, each measured at the corners given (figures in %/V):
+
+1. res_high_po of the floor reference on an n-well at VDD, a 2.7 pF nfet_01v8 bypass on VBN, the
+   boost resistor at 1 kΩ to charge it, and a 1 pF MIM capacitor from VBP to VDD at the top
+   level: 8.9 at tt, 17.0 at ss_cold and 11.1 at ff_hot (build/step_a1s_tt, _ss_cold, _ff_hot).
+   startup_time rose to 60.1 ns at ff_hot (build/step_chk_start_ff_hot), because the VBP clamp
+   then has to pull 1 pF down with the small floor current there.
+2. The same without the VBP capacitor and with the boost resistor at 1.2 kΩ: 11.7 at tt, 17.6 at
+   ss_cold, 10.7 at ss_hot, 13.8 at ff_cold and 11.8 at ff_hot (build/step_a2_*). startup_time
+   rose from 13.4, 17.3 and 11.0 ns to 16.9, 20.8 and 15.7 ns at tt, ss_cold and ff_hot
+   (build/step_chk2_start_*), and the start bench's VBN settling time went from 43 to 44 ns to
+   71 to 75 ns.
+   ``tune`` at ff_cold, whose window starts 60 ns after EN, then read f(0.2 V) as 415.4 MHz
+   instead of 405.9 MHz (build/step_chk_tune_ff_cold), because VBN was still settling. The
+   original 1.6 kΩ boost gave the same 412 MHz in a scratch run, so the slow settling comes from
+   the bypass itself and not from the boost.
+3. Holding the floor reference to its rails on top of attempt 1, with ideal capacitors in a
+   scratch run: x to VDD (1 pF), y to VDD (0.5 pF) and nb to VSS (2 pF) gave 8.1 against 8.9 at
+   tt. The capacitor on x alone made the reference loop ring with periods off by 40 %, and with
+   nb bypassed the loop settles so slowly that nb creeps up 2 mV over 10 ns. Feeding the floor
+   mirror from nb through 200 kΩ, shorted while CLAMP is high, cut that path but sampled nb
+   before the reference had settled: at ss_cold and VTUNE 1.4 V the ring still ran at 431
+   instead of 561 MHz 80 ns after EN.
+
+Each bypass large enough to matter slows the bias after EN by as much as it helps, and the
+core's own first cycle already takes most of the 3 %/V. We therefore left the bias network as it
+was, because the binding rows at start-up and at the band edges come first. pushing_dynamic
+stays in ``signoff/pending`` with these figures. The next step is in the core, where the
+common-source node's charge and the tails' overlap to it must shrink, and the drawn core's
+extraction will replace the p-well estimate.
+
+The bias network as it stands gives these figures (``step``, build/step_final_step_CORNER):
+
+======== ========== ========== ==========
+Corner   Step up    Step down  Figure
+======== ========== ========== ==========
+tt       19.7       18.7       19.7
+ss_cold  36.4       31.0       36.4
+ss_hot   17.4       17.0       17.4
+ff_cold  21.5       24.7       24.7
+ff_hot   19.3       19.9       19.9
+======== ========== ========== ==========
+
+Drawn core runs a third slower than its schematic
+-------------------------------------------------
+
+The first drawn core, biased alone at 104 µA a tail with an ideal replica loop (``core``
+bench of ``signoff/vco_core.toml`` at tt), ran at 467.1 MHz where its schematic ran at
+748.3 MHz (build/layout_core_tt_sch). With the wiring capacitors removed from the extracted
+netlist it ran at 747 MHz in a scratch run (build/layout_scratch_noc), so the devices extract as
+drawn and the whole loss is wiring. Each ring node carried 23.4 to 23.9 fF of it, 6.7 fF of that
+between the two outputs of a stage, where it counts twice. The schematic's estimate was 5 fF.
+
+Attempts, each rerun into build/layout_core_tt (which now holds the last):
+
+1. The first floorplan, with the output bars side by side and the input tracks at 0.6 µm pitch:
+   467.1 MHz.
+2. The common-source and VDD bar moved between the two output bars, and the input tracks of one
+   side 1.0 µm apart: 494.1 MHz, with 3.9 fF between the outputs.
+3. The output bars 1.2 µm from the centre bar, and the VDD and VBP rings moved out of the deep
+   n-well so that no supply metal runs over the ring's wires: 500.4 MHz, 21.4 to 22.0 fF a node.
+
+What is left is mostly the ground capacitance of about 45 µm of metal2 and 25 µm of metal3 a
+node over the deep n-well, and the strips of the devices themselves. Shorter dummy runs and
+input tracks would save about 1 fF each, which does not close the gap. With the extracted core,
+``tune`` of ``signoff/ring_vco.toml`` gives f_high = 416.8 MHz at ss_hot (build/layout_tune_ss_hot)
+against 617.0 MHz on the schematic, below the specification's 480 MHz. The core's currents were
+planned for the schematic's wire estimate. With d ln f / d ln I_tail near 0.9, 480 MHz at ss_hot
+needs about 17 % more tail current at VTUNE 1.4 V, which is a change to the V-to-I and not to the
+core. frequency_high is listed in ``signoff/pending`` with this figure.
+
+Extraction from the GDS turned the tail resistors into generic poly
+-------------------------------------------------------------------
+
+With ``layout = "build/layout/vco_core.gds"`` for vco_core in ``signoff/ring_vco.toml``, the
+extracted tails carried ``sky130_fd_pr__res_generic_po`` instead of the high-resistance poly,
+and ``tune`` at tt read f_high = 1031 MHz with 2.3 mA from the supply against 1.4 mA on the
+schematic (build/layout_tune_tt, since rerun). We did not trace which layer is lost when the
+GDS is read back. The configuration now points at the .mag with ``mag_path``, from which the
+resistor extracts as ``sky130_fd_pr__res_high_po_1p41``.
+
+KLayout's m1.7 on the dummy units
+---------------------------------
+
+The first ``signoff run signoff/vco_core.toml`` failed DRC on two holes in metal1 of 0.09 µm²
+in the replica's dummy units (rule m1.7, 0.14 µm²), which Magic's rules do not check. The strips,
+the bridge from the gate pad and the source bar formed a small loop where the bar lay close to
+the bridge. The dummy units now have solid metal1 from each gate pad down to the source bar.
+The next run passed DRC (build/signoff/vco_core).
