@@ -22,11 +22,11 @@ xtail dt gt 0 vco_tail
 * can be read by name even where the cell's own devices are renumbered. Its current and r_id
 * must match the cell's within 1 %, so the copy cannot drift from the cell unnoticed.
 vdc dcopy 0 dc 0.3 ac 1
-xcopy_m dcopy gt scopy 0 sky130_fd_pr__nfet_01v8 w=32 l=2.5 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
-xcopy_r scopy 0 0 sky130_fd_pr__res_high_po w=1.41 l=6
+xcopy_m dcopy gt scopy 0 sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
+xcopy_r scopy 0 0 sky130_fd_pr__res_high_po w=1.41 l=3
 
 .control
-save v(xdut.outp) v(xdut.outn) v(xdut.xcore.x1.cs) v(xdut.vbn) i(vdt) i(vdc) v(scopy)
+save v(xdut.outp) v(xdut.outn) v(xdut.xcore.x1_cs) v(xdut.vbn) i(vdt) i(vdc) v(scopy)
 
 * RING OPERATING POINT
 * The averages run over whole cycles, from the first rising crossing after 70 ns to the last.
@@ -34,7 +34,7 @@ tran 5p 150n
 meas tran t_first when v(xdut.outp)=v(xdut.outn) rise=1 td=70n
 meas tran t_second when v(xdut.outp)=v(xdut.outn) rise=2 td=70n
 meas tran t_last when v(xdut.outp)=v(xdut.outn) rise=last
-meas tran vds_tail avg v(xdut.xcore.x1.cs) from=$&t_first to=$&t_last
+meas tran vds_tail avg v(xdut.xcore.x1_cs) from=$&t_first to=$&t_last
 meas tran vbn_ring avg v(xdut.vbn) from=$&t_first to=$&t_last
 let cycles = floor((t_last - t_first) / (t_second - t_first) + 0.5)
 let f_ring = cycles / (t_last - t_first)

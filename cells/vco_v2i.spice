@@ -51,12 +51,14 @@ xfloor flm nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.1 l=1 nf=1 ad=2.349 as=2.3
 xcas pin vcn sum VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * PMOS MIRROR
-* 1:1 into the VBN diode, which is a copy of every stage's tail. Both sides are cascoded
-* from pc so that the bottom devices see equal drain voltages.
+* 11:8 into the VBN diode, which is a copy of every stage's tail, so that the ring gets 1.375
+* times the V-to-I's current. The drawn core's wiring adds about 20 fF to every ring node, and
+* the ratio carries the whole tuning range up with it. Both sides are cascoded from pc at equal
+* current density, so that the bottom devices see equal drain voltages.
 xpa pa pin VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 xpac pin pc pa VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xpb pb pin VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
-xpbc VBN pc pb VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xpb pb pin VDD VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=1 nf=22 ad=25.52 as=27.84 pd=182.38 ps=198.96
+xpbc VBN pc pb VDD sky130_fd_pr__pfet_01v8_lvt w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
 xdiode VBN VBN VSS vco_tail
 
 * BOOST
@@ -67,7 +69,7 @@ xdiode VBN VBN VSS vco_tail
 * and pf are pushed towards their working levels from the side that their diodes recover
 * fastest from.
 xbsink pin BOOST bsm VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrbst bsm VSS VSS sky130_fd_pr__res_high_po w=1.41 l=6 ; 1.6 kOhm
+xrbst bsm VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10 ; 2.6 kOhm
 xbcn vcn boostb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbpc pc BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so pc does not rise 1 V after BOOST and lift pin
 xbpf pf BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

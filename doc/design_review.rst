@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan. They worked concrete cases through it (headroom, range, stability
 and start-up at the worst corner, the logic's sequences, CPU time) and reported only faults they
-could show. A second reading of the plan added two more cases (R1 and R2). Every fix below is
+could show. A second reading of the plan added two more cases (R1 and R2). A review of the first cut's
+netlists and waveforms, and of its drawn core, added R3 to R9. Every fix below is
 in the architecture. The last column names the bench, test or run that covers the case; "open"
 means that the part it needs is not built yet and the case stands in ``signoff/pending``.
 
@@ -114,7 +115,58 @@ means that the part it needs is not built yet and the case stands in ``signoff/p
      - serious
      - vco_core gets a configuration of kind analog with DRC, LVS and extraction once it is
        drawn, and tune and push simulate that run's extracted netlist and fail without it.
-     - open: the drawn core is not built yet (``drawn_core`` in ``signoff/pending``)
+     - ``signoff/vco_core.toml`` (DRC in Magic and KLayout, LVS, the core_swing row and the
+       planted fault replica_well_to_vss); vco_core's layout key in ``signoff/ring_vco.toml``
+   * - R3
+     - At VTUNE 0 and 0.2 V the loads got VDD - VBP of about 0.21 V at ff_hot, and the ring ran
+       with 48 % of 2 (VDD - VBP), stopped at fs, 85 °C and 1.98 V, and collapsed at ff_hot
+       with high passives.
+     - serious
+     - Loads at 12/0.45 µm, floor device 25 % wider, transconductor resistor 6.3 kΩ, a weaker
+       pc pull-down and a second timer that holds the VBP clamp twice as long as BOOST.
+     - project row floor_swing (``start``, every corner) and ``signoff/crossings.toml``
+   * - R4
+     - The crossings of the ranges (supply ends against process, passives against devices,
+       sf and fs) had not been run, and two of them stopped the ring.
+     - serious
+     - The four blocks' shortest benches were run at fourteen crossings. The crossings that
+       stopped the first cut, and the one with the least floor swing now, are corners of
+       ``signoff/crossings.toml``.
+     - ``signoff/crossings.toml`` in CI; the other crossings in the datasheet with their run
+   * - R5
+     - A 100 mV supply step with 0.2 ns edges moved the period by about 20 %/V of the step,
+       and the frequency took 20 ns to recover, while static pushing was 1 to 2 %/V.
+     - serious
+     - Open. Bias bypasses referred to the rails and a floor reference held to VDD were tried
+       three times. The core alone still moves 2.4 to 4.1 %/V with ideal bias, so the fix lies
+       in the common-source node.
+     - project row pushing_dynamic (``step``, every corner), pending
+   * - R6
+     - CKOUT's duty cycle spread over 44.7 to 57.9 % in ten mismatch samples at ff_hot, a
+       corner that CI did not judge.
+     - minor
+     - More swing at the floor (R3).
+     - project row duty_cycle_mismatch_ff_hot (``duty``, ten samples at ff_hot)
+   * - R7
+     - An EN low pulse of 2 to 14 ns did not reset the boost timer, so the next EN rise got no
+       boost and the ring took up to 89 ns to restart.
+     - serious
+     - Both timer capacitors are emptied by an NMOS on enb within 1 ns of EN falling.
+     - ``start`` cases with 2, 5 and 10 ns EN pulses, judged by startup_time
+   * - R8
+     - With EN low, det floated to below VSS, and BIAS_OK read high within 1 ns of EN returning
+       while VBN was still below 0.16 V.
+     - serious
+     - A PMOS on EN holds det at VDD in power-down.
+     - project row bias_ok_early (``start``, every case and corner)
+   * - R9
+     - The extracted core carries about 22 fF of wiring a ring node against the 5 fF planned,
+       runs a third slower, and needs about 1.4 times the tail current. At ss_cold and 1.62 V
+       that current leaves the tails too little drain voltage.
+     - serious
+     - The V-to-I feeds VBN 11:8, the tail is 32/1 µm over about 1 kΩ, and the boost resistor
+       is 2.6 kΩ. Static pushing at ss_cold stays at 4.17 %/V.
+     - ``tune``, ``push`` and ``whole`` on the extracted core; pushing pending at ss_cold
 
 Recorded runs
 -------------

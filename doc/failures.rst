@@ -335,3 +335,47 @@ in the replica's dummy units (rule m1.7, 0.14 µm²), which Magic's rules do not
 the bridge from the gate pad and the source bar formed a small loop where the bar lay close to
 the bridge. The dummy units now have solid metal1 from each gate pad down to the source bar.
 The next run passed DRC (build/signoff/vco_core).
+
+V-to-I range moved up for the drawn core
+----------------------------------------
+
+With the extracted core in every bench, ``tune`` gave f_high = 416.8 MHz at ss_hot and
+423.0 MHz at ss_cold, and f(0.8 V) at tt fell from 449 to about 340 MHz. The PMOS mirror of the
+V-to-I now feeds the VBN diode 11:8 (xpb and xpbc 1.375 times as wide as xpa and xpac), which
+carries floor, centre and top together. At ss_cold and VTUNE 1.4 V this gave only 470.0 MHz
+(build/m1_ss_cold). A scratch operating point there showed VBN at 1.265 V, 0.30 V across each
+tail's 1.8 kΩ resistor, the tails at 0.16 V of drain voltage in the common-source dip and the
+mirror's output cascode xpbc at 0.08 V, both in triode. Halving the resistor (l = 3 µm, about
+1 kΩ) brought f_high to 543.5 MHz at ss_cold and 531.4 MHz at ss_hot (build/m2_ss_cold,
+build/m2_ss_hot).
+
+The larger mirror ratio also passes 1.375 times the boost current to VBN. At ff_hot VBN peaked
+at 1.60 V against 0.69 V settled, and the ring's swing settled from above, so that one case
+took 31.9 ns to stay above 90 % of its final swing (build/m3_start_ff_hot). The boost resistor
+is now 2.6 kΩ instead of 1.6 kΩ, which gives 10.5 ns there (build/m4_start_ff_hot).
+
+Supply pushing at ss_cold on the drawn core
+-------------------------------------------
+
+On the extracted core, ``push`` at ss_cold gave 13.5 %/V between 1.62 and 1.80 V and 2.5 %/V
+above (build/m2_push_ss_cold). The drawn ring needs about 140 µA a stage for 440 MHz there,
+and the common-source dip took each tail to 0.26 V of drain voltage at 1.62 V. A split on the
+schematic had already shown the same sensitivity to the common-source capacitance: 18 fF from
+cs to VDD raised ss_cold pushing from 6.5 to 12.9 %/V, and a 48 µm tail gave 13.2 %/V
+(scratch, build/scratch/diag).
+
+Attempts at ss_cold, scratch runs on the extracted netlist of build/m2_push_ss_cold
+(build/scratch/diag/ss_cold_ext_*), figures in %/V:
+
+1. Tail resistor l = 1.5 µm: 7.8. Tail L = 1.5 µm: 6.2. Both: 5.2.
+2. Tail L = 1 µm with the resistor at l = 3 µm: 4.4. With l = 1.5 µm: 4.6. Tail L = 0.7 µm with
+   l = 1.5 µm: 5.3, where the tail's own drain resistance takes over.
+3. The buffer replaced by a resistor on CKOUT, tail L = 1 µm: 4.7, so the buffer is not the
+   cause.
+
+The design now has the 32/1 µm tail over the l = 3 µm resistor. ``push`` gives 4.17 %/V at
+ss_cold and 2.36 to 2.82 %/V at the other corners, 2.21 to 2.57 %/V over the five mismatch
+samples at tt (build/m5). The low-supply slope at ss_cold stays above 3 %/V because the drawn
+wiring roughly doubles the current that the tails must carry at 1.62 V. The row is listed in
+``signoff/pending``. Cutting the ring's wiring capacitance, which would lower that current, is
+the next step.

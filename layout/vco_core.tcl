@@ -87,8 +87,10 @@ proc ringside {radius width} {
 
 set nunit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 3 l 0.15 nf 2 guard 0]
 set punit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 3 l 0.45 nf 2 guard 0]
-set tail [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 8 l 2.5 nf 4 viagr 100]
-set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 6 viagr 100]
+set tlength 1
+set tail [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 8 l $tlength nf 4 viagr 100]
+set rlength 3
+set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $rlength viagr 100]
 set dummy [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 1]
 set kick [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 15 nf 1]
 
@@ -107,7 +109,7 @@ set xout 11.7                 ;# outputs step up to metal3
 set tx -8.0                   ;# tail
 set ty 30.6
 set rx 0.1                    ;# degeneration resistor
-set ry 31.2
+set ry [expr {34.2 - $rlength / 2.0}]   ;# upper head on the VSS ring
 set dy 35.2                   ;# buffer dummies
 set ringvbp 24.0
 set ringvdd 24.9
@@ -181,20 +183,22 @@ proc pgate {x y track} {
 # Tail and its resistor. The drains join on a bar at cs, the sources on a bar that runs to
 # the lower resistor terminal, the lower gate pads on a bar that climbs to the VBN ring.
 proc tailcell {x y xr yr cs_x} {
-    global tail resistor ringvbn ringvss
+    global tail tlength resistor rlength ringvbn ringvss
+    set pitch [expr {$tlength + 0.29}]   ;# strip to strip
     place $tail $x $y
     place $resistor $xr $yr
     set csbar [expr {$y - 2.0}]
-    rect metal2 [expr {$x - 2.99}] [expr {$csbar - 0.2}] [expr {max($x + 2.99, $cs_x + 0.2)}] [expr {$csbar + 0.2}]
-    foreach strip {-2.79 2.79} { via1 [expr {$x + $strip}] $csbar }
+    rect metal2 [expr {$x - $pitch - 0.2}] [expr {$csbar - 0.2}] [expr {max($x + $pitch + 0.2, $cs_x + 0.2)}] [expr {$csbar + 0.2}]
+    foreach strip {-1 1} { via1 [expr {$x + $strip * $pitch}] $csbar }
     via2 $cs_x $csbar
-    rect metal2 [expr {min($x - 5.78, $xr - 0.2)}] [expr {$y - 0.2}] [expr {max($x + 5.78, $xr + 0.2)}] [expr {$y + 0.2}]
-    foreach strip {-5.58 0 5.58} { via1 [expr {$x + $strip}] $y }
-    rect metal2 [expr {$xr - 0.2}] [expr {$yr - 4.0}] [expr {$xr + 0.2}] $y
-    via1 $xr [expr {$yr - 4.0}]
-    rect metal1 [expr {$x - 5.415}] [expr {$y - 4.6}] [expr {$x + 5.415}] [expr {$y - 4.16}]
+    rect metal2 [expr {min($x - 2 * $pitch - 0.2, $xr - 0.2)}] [expr {$y - 0.2}] [expr {max($x + 2 * $pitch + 0.2, $xr + 0.2)}] [expr {$y + 0.2}]
+    foreach strip {-2 0 2} { via1 [expr {$x + $strip * $pitch}] $y }
+    set lower [expr {$yr - $rlength / 2.0 - 1.0}]
+    rect metal2 [expr {$xr - 0.2}] [expr {min($lower, $y)}] [expr {$xr + 0.2}] [expr {max($lower, $y)}]
+    via1 $xr $lower
+    rect metal1 [expr {$x - 2 * $pitch + 0.165}] [expr {$y - 4.6}] [expr {$x + 2 * $pitch - 0.165}] [expr {$y - 4.16}]
     via123 $x $ringvbn
-    via123 [expr {$x + 6.15}] [expr {$ringvss - 0.55}]
+    via123 [expr {$x + 2 * $pitch + 0.57}] [expr {$ringvss - 0.55}]
     via123 $xr $ringvss
     via123 [expr {$xr + 1.27}] $ringvss
 }
