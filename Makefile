@@ -10,26 +10,26 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # whole circuit at typical: frequency, swing and power
-main: setup
+main: setup layout
 	signoff sim $(CONFIG) whole --corner tt --out build/main -j 1
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT) -j 1
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # pair junctions against none, at tt and ss_cold
-split:
+split: layout
 	signoff sim $(CONFIG) split --corner tt --out build/split_tt -j 1
 	signoff sim $(CONFIG) split --corner ss_cold --out build/split_ss_cold -j 1
 
 # datasheet tuning curve at the five corners, doc/tuning.png
-curves:
+curves: layout
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 		signoff sim $(CONFIG) curve --corner $$corner --out build/curves/$$corner -j 1 || exit 1; \

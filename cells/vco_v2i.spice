@@ -62,8 +62,8 @@ xpbc VBN pc pb VDD sky130_fd_pr__pfet_01v8_lvt w=88 l=1 nf=11 ad=13.92 as=13.92 
 xdiode VBN VBN VSS vco_tail
 
 * BOOST
-* While BOOST is high, about 450 uA at tt (300 to 650 uA over the corners) drawn from pin
-* reaches VBN through the mirror, so the six tail gates charge in about 10 ns. The sink is
+* While BOOST is high, a few hundred uA drawn from pin reach VBN through the 11:8 mirror, so
+* the six tail gates charge in about 10 ns. At 1.6 kOhm VBN overshot to 1.6 V at ff_hot. The sink is
 * set by a resistor and not by the floor reference, which is still settling then. pc is held
 * at VSS so that the cascodes pass that current, also after a supply ramp with EN high. vcn
 * and pf are pushed towards their working levels from the side that their diodes recover

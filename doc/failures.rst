@@ -379,3 +379,23 @@ samples at tt (build/m5). The low-supply slope at ss_cold stays above 3 %/V beca
 wiring roughly doubles the current that the tails must carry at 1.62 V. The row is listed in
 ``signoff/pending``. Cutting the ring's wiring capacitance, which would lower that current, is
 the next step.
+
+Slow settling of the swing after the boost
+------------------------------------------
+
+With the extracted core and the 32/1 µm tail, startup_time at ff_hot rose to 37.7 ns
+(build/m6), and at the crossings to 42.8 ns (ff, 85 °C, high passives) and 47.5 ns (fs, 85 °C,
+1.98 V) (build/x2). The ring runs throughout, but after BOOST VBN undershoots its settled value
+by about 8 % (0.60 against 0.65 V at ff_hot) between 20 and 35 ns, and the swing at the floor
+dips below 90 % of its final value until VBN recovers. Two attempts, at ff_hot and the two
+crossings:
+
+1. Boost resistor 4.2 kΩ instead of 2.6 kΩ: 34.6, 44.1 and 46.8 ns (build/m7, build/m7x).
+2. The same with the VBP clamp held twice as long again (330 fF in the second timer): 34.6 ns at
+   ff_hot, floor swing unchanged (build/m8, build/m8x). VBP follows REP during the clamp, so the
+   dip comes from VBN and not from the OTA.
+
+Neither gains enough to keep, and the design stays at 2.6 kΩ and 170 fF. The rows are met, with
+2.5 ns of margin at the worst crossing, which ``signoff/crossings.toml`` holds in CI. The
+undershoot comes from the mirror's cascode bias pc recovering after BOOST, as found on the
+first cut, and is the next thing to mend.
