@@ -171,8 +171,8 @@ means that the part it needs is not built yet and the case stands in ``signoff/p
 Recorded runs
 -------------
 
-These runs are not part of CI. They were made with ``signoff sim`` on 2026-12-25 on the
-schematic of this revision.
+These runs are not part of CI. They were made with ``signoff sim`` on 2026-12-25, the first
+three on the first cut's schematic and the rest on the extracted core of this revision.
 
 - DR1, ``cell`` at each corner: d ln f / d ln I_tail between 30 and 65 µA is 0.79 (tt),
   0.85 (ss_cold), 0.79 (ss_hot), 0.80 (ff_cold) and 0.68 (ff_hot). The plan assumed about 0.9.
@@ -184,3 +184,11 @@ schematic of this revision.
   ``whole`` keeps a divide ratio of 2.00 at both VTUNE rails, while ``start`` fails there as it
   does at 1.98 V. At ss_cold with VDD at 1.98 V, ``tune`` gives 273 and 614 MHz. Passives
   against transistors (a resistor corner opposite to the devices' corner) were not run.
+- R3 and R4, crossings: on the first cut the ring stopped at fs, 85 °C, 1.98 V and at ff, 85 °C
+  with high passives. With the repairs, ``start``, ``tune``, ``loop`` and ``duty`` at fourteen
+  crossings on the extracted core met every row (build/x2; the table is in the datasheet).
+- R8, a bias that never comes up: with the floor reference's start-up device removed
+  (tests/faults/no_startup_device.patch, on a copy), ``start`` at tt gave 107.4 ns and
+  bias_ok_early 11.2 ns, so the bias_ok row also sees a bias that never comes up.
+- R9, pushing at ss_cold: scratch runs on the extracted netlist with the tail's length and
+  resistor varied, listed in doc/failures.rst.

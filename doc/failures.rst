@@ -289,6 +289,10 @@ ff_cold  21.5       24.7       24.7
 ff_hot   19.3       19.9       19.9
 ======== ========== ========== ==========
 
+On the extracted core, with the V-to-I and tail changes below, ``step`` gives 35.0 (tt), 53.0
+(ss_cold), 30.3 (ss_hot), 45.4 (ff_cold) and 35.5 %/V (ff_hot) (build/m6), worse than on the
+schematic. The cause has not been split on the drawn core.
+
 Drawn core runs a third slower than its schematic
 -------------------------------------------------
 

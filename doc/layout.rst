@@ -41,8 +41,9 @@ common-centroid order: dummy, dp, sp, sn, dn, dn, sn, sp, dp, dummy. The diode l
 gate pads bridged to their drain strip. The replica uses the same units (dummy, A, A, dummy for
 its input device, and dummy, d, s, s, d, dummy for its load).
 
-Each tail is the generator's nfet_01v8 (4 fingers of 8 µm) with its guard ring, beside a
-res_high_po_1p41 of length 6 µm. No size differs from the schematic.
+Each tail is the generator's nfet_01v8 (4 fingers of 8 µm, L = 1 µm) with its guard ring, beside
+a res_high_po_1p41 of length 3 µm. The script takes both lengths from one variable each and
+places the tail's wiring from them. No size differs from the schematic.
 
 Wells
 -----
@@ -82,41 +83,25 @@ The configuration ``signoff/vco_core.toml`` judges the core alone. Its bench, ``
 biases every tail at 104 µA through a diode-connected copy of vco_tail and closes the replica
 loop with an ideal amplifier, so the figure depends on the drawn core only. The row holds the
 differential swing of stage 4 against 2 (VDD - VBP) to at least 60 %. The frequency is printed
-beside it.
+beside it and is not a row.
 
-======== ============ ============ ================= =================
-Corner   Swing, ext.  Swing, sch.  Frequency, ext.   Frequency, sch.
-======== ============ ============ ================= =================
-tt       81.4 %       81.3 %       500.4 MHz         748.3 MHz
-ss_cold  87.2 %       87.7 %       390.6 MHz         595.6 MHz
-ff_hot   73.7 %       73.9 %       625.6 MHz         904.9 MHz
-======== ============ ============ ================= =================
+======== ============ =================
+Corner   Swing        Frequency
+======== ============ =================
+tt       79.9 %       783.7 MHz
+ss_cold  86.3 %       628.3 MHz
+ff_hot   72.8 %       941.4 MHz
+======== ============ =================
 
-The extracted figures are from ``signoff run signoff/vco_core.toml`` (build/signoff/vco_core),
-which also found no DRC error in Magic's full rules or the kit's KLayout deck, matched the layout
-to the schematic in LVS, caught the planted fault (the replica's p-well tap wired to VSS) in LVS,
-and gave 5523.5 µm² for the cell. The schematic figures are from
-``signoff sim signoff/vco_core.toml core --schematic`` in build/layout_core_tt_sch,
-build/layout_core_ss_cold_sch and build/layout_core_ff_hot_sch.
+These figures are from the CI run on a clean clone on 2026-12-25 (``signoff run
+signoff/vco_core.toml``, with the 32/1 µm tail). The same run found no DRC error in Magic's full
+rules or the kit's KLayout deck, matched the layout to the schematic in LVS, caught the planted
+fault (the replica's p-well tap wired to VSS) in LVS, and gave 5523.5 µm² for the cell.
 
 The extraction adds 21.4 to 22.0 fF of wiring to each ring node and 26.1 fF to s1n, which also
 carries the kick's drain. Of this, 3.8 fF lies between the two outputs of a stage and counts
 twice. The rest goes to VDD (about 8.5 fF, the deep n-well under every wire), to the common
-sources, to VBP and to VSS. Without these capacitors the extracted core runs at the schematic's
-frequency, so the devices themselves extract as drawn.
-
-With the extracted core in place of the schematic, ``tune`` of ``signoff/ring_vco.toml`` gives:
-
-======== ============ ============ ============= =============
-Corner   f_low, ext.  f_low, sch.  f_high, ext.  f_high, sch.
-======== ============ ============ ============= =============
-tt       205.4 MHz    307.0 MHz    534.8 MHz     792.2 MHz
-ss_cold  198.5 MHz    303.2 MHz    423.0 MHz     636.5 MHz
-ss_hot   162.6 MHz    243.2 MHz    416.8 MHz     617.0 MHz
-======== ============ ============ ============= =============
-
-(build/layout_tune_tt, build/layout_tune_ss_cold and build/layout_tune_ss_hot, with ``_sch``
-for the schematic.) The extracted core misses the specification's 480 MHz at VTUNE 1.4 V at
-ss_cold and ss_hot, and the row stands in ``signoff/pending``. The frequency
-plan assumed about 5 fF of wire a node, and the drawn core has four times that. The attempts to
-cut it are in ``doc/failures.rst``.
+sources, to VBP and to VSS. Without these capacitors the extracted core ran at its schematic's
+frequency in a scratch run, so the devices themselves extract as drawn. The frequency plan
+assumed about 5 fF of wire a node. The first attempts to cut the wiring, and the V-to-I changes
+that carry the tuning range up instead, are in ``doc/failures.rst``.
