@@ -107,8 +107,8 @@ Attempts, all at ff_hot with VTUNE 0.2 V:
    frequency at ff_cold rose to 412 MHz, over the 400 MHz limit (scratch).
 
 More floor current at ff_hot also raises the floor at ff_cold, which is already at 386 MHz,
-because the floor follows the same lvt threshold there. startup_time and startup_mode stay
-unmet at ff_hot and are listed in ``signoff/pending``.
+because the floor follows the same lvt threshold there. startup_time and startup_mode stayed
+unmet at ff_hot until the longer loads of "Ring at the edge of oscillation on its floor".
 
 Tuning centre above the band after the floor change
 ---------------------------------------------------
@@ -146,7 +146,8 @@ Attempts on the two worst ff_hot samples (scratch, whole ring at the sample's VT
 
 CI judges duty_cycle_mismatch at tt, where it is met, so the ff_hot spread is listed in
 ``signoff/pending`` under a key of its own. The next step is a converter that averages the two
-phases instead of racing them.
+phases instead of racing them. With the larger floor swing that came later, the ff_hot spread
+is 46.7 to 51.7 % and has a project row of its own (CI run of 2026-12-25).
 
 Start bench rejected the ring at ss_hot
 ---------------------------------------
@@ -319,7 +320,8 @@ input tracks would save about 1 fF each, which does not close the gap. With the 
 against 617.0 MHz on the schematic, below the specification's 480 MHz. The core's currents were
 planned for the schematic's wire estimate. With d ln f / d ln I_tail near 0.9, 480 MHz at ss_hot
 needs about 17 % more tail current at VTUNE 1.4 V, which is a change to the V-to-I and not to the
-core. frequency_high is listed in ``signoff/pending`` with this figure.
+core. frequency_high was listed in ``signoff/pending`` with this figure until the V-to-I's range
+was moved ("V-to-I range moved up for the drawn core").
 
 Extraction from the GDS turned the tail resistors into generic poly
 -------------------------------------------------------------------
