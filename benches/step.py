@@ -1,5 +1,5 @@
 from ringvco import measure
-from ringvco.bench import STAGE4, STEP, STOP, environment, ring_frequency, run, search_vtune, whole_deck
+from ringvco.bench import STAGE4, STEP, environment, ring_frequency, run, search_vtune, whole_deck
 from ringvco.ngspice import Session
 
 TARGET = 440e6
