@@ -4,37 +4,50 @@ BENCH   ?= whole
 PYTHON  ?= python3
 OUT     ?= build/work
 
-.PHONY: setup main test bench signoff split curves layout clean
+.PHONY: setup build main test bench signoff split curves layout logic clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # whole circuit at typical: frequency, swing and power
-main: setup layout
+main: setup build
 	signoff sim $(CONFIG) whole --corner tt --out build/main -j 1
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing
-bench: layout
+bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT) -j 1
 
-signoff: layout
+signoff: build
 	signoff run $(CONFIG)
 
 # pair junctions against none, at tt and ss_cold
-split: layout
+split: build
 	signoff sim $(CONFIG) split --corner tt --out build/split_tt -j 1
 	signoff sim $(CONFIG) split --corner ss_cold --out build/split_ss_cold -j 1
 
 # datasheet tuning curve at the five corners, doc/tuning.png
-curves: layout
+curves: build
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 		signoff sim $(CONFIG) curve --corner $$corner --out build/curves/$$corner -j 1 || exit 1; \
 	done
 	$(PYTHON) -m benches.plot_curves build/curves doc/tuning.png
+
+# everything that signoff reads: the drawn core and the compiled logic
+build: layout logic
+
+# vco_ready compiled by Verilator for ngspice's d_cosim in the whole-circuit benches; an Icarus
+# model cannot be run a second time after a reset, which every search needs. vlnggen names the
+# library after the source's stem and drops the .sv, so it is renamed.
+logic:
+	rm -rf build/logic
+	mkdir -p build/logic
+	cd build/logic && ngspice vlnggen ../../cells/vco_ready_cosim.sv ../../rtl/vco_ready.sv >vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	mv build/logic/.so build/logic/vco_ready_cosim.so
 
 # vco_core from the kit's device generators into build/layout; Magic returns 0 when its
 # script stops on a Tcl error, so the GDS written last is the proof of a whole run

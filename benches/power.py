@@ -6,7 +6,7 @@ from ringvco.netlist import metered
 from ringvco.ngspice import Session
 
 TARGET = 440e6
-BLOCKS = ("xv2i", "xcore", "xota", "xbuf")
+BLOCKS = ("xv2i", "xcore", "xota", "xbuf", "xready")
 
 
 def cycle_mean(time, value, edges):

@@ -1,5 +1,6 @@
 start ring_vco from power-down, from inverted stages, from a supply ramp and after short EN low pulses
 .include cells/ring_vco.spice
+.include cells/vco_ready.spice
 .include benches/io.spice
 
 * A ramp of 1 makes VDD and EN rise together over 10 ns; otherwise VDD is steady and EN rises
@@ -13,7 +14,7 @@ vio vio 0 pwl(0 {base} 0.1n {base} {0.1n + rise} {vdd})
 vtune vtune_src 0 {vtune}
 ven en_src 0 pwl(0 {high0} 0.1n {high0} {0.1n + rise} {vdd} 40n {vdd} 40.2n {low} {40.2n + width} {low} {40.4n + width} {vdd})
 xio vio 0 vtune_src vtune en_src en ckout div vco_bench_io
-xdut vdd 0 vtune en ckout ring_vco
+xdut vdd 0 vtune en ckout ready ring_vco
 
 * STAGE STATES AT THE START
 * Each case sets these from the power-down operating point: unchanged for the natural start,
@@ -25,7 +26,7 @@ xdut vdd 0 vtune en ckout ring_vco
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd)
+save v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd) v(ready)
 
 foreach level 0 0.2 1.4
   alterparam vtune=$level
@@ -54,7 +55,7 @@ foreach level 0 0.2 1.4
   alterparam n4=$&stage4n
   reset
   tran 10p 100n
-  wrdata start_{$level}_down.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd)
+  wrdata start_{$level}_down.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd) v(ready)
 
   * EVERY STAGE INVERTED
   alterparam p1=$kickn
@@ -67,7 +68,7 @@ foreach level 0 0.2 1.4
   alterparam n4=$kickp
   reset
   tran 10p 100n
-  wrdata start_{$level}_inverted.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd)
+  wrdata start_{$level}_inverted.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd) v(ready)
 end
 
 * SUPPLY RAMP WITH EN HIGH
@@ -93,7 +94,7 @@ alterparam p4=$&stage4p
 alterparam n4=$&stage4n
 reset
 tran 10p 110n
-wrdata start_0_ramp.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd)
+wrdata start_0_ramp.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd) v(ready)
 
 * SHORT EN LOW PULSES FROM THE RUNNING STATE
 * The operating point holds the settled bias with EN high; stage 1 is set 0.3 V off balance
@@ -121,7 +122,7 @@ foreach pulse 2n 5n 10n
   alterparam n4=$&stage4n
   reset
   tran 10p 150n
-  wrdata start_0_pulse{$pulse}.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd)
+  wrdata start_0_pulse{$pulse}.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.s3p) v(xdut.xcore.s3n) v(xdut.vbn) v(xdut.vbp) v(xdut.bias_ok) v(en) v(vdd) v(ready)
 end
 .endc
 .end

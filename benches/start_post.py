@@ -26,6 +26,9 @@ NO_PHASE = 180.0
 # BIAS_OK may read high only once VBN is within this fraction of its settled value
 VBN_READY = 0.9
 
+# READY must be low once BIAS_OK has been low this long: two kit buffers and the bridges
+READY_GRACE = 1e-9
+
 
 def start_time(columns, vdd, ramp):
     """EN's last rise through VDD/2, or for the supply ramp VDD reaching 95 % of its final value.
@@ -51,6 +54,17 @@ def bias_ok_early(time, bias_ok, vbn, vdd, tail=TAIL):
     if not settled > 0:
         raise MeasurementError(f"VBN settles at {settled:.3f} V; the bias never came up")
     wrong = (bias_ok > 0.5 * vdd) & (vbn < VBN_READY * settled)
+    steps = np.diff(time)
+    return float(np.sum(steps * (wrong[:-1] | wrong[1:])))
+
+
+def ready_early(time, ready, bias_ok, vdd, grace=READY_GRACE):
+    """Seconds during which READY is high although BIAS_OK has been low for more than grace."""
+    low = bias_ok < 0.5 * vdd
+    fell = np.where(low & ~np.r_[False, low[:-1]], time, np.nan)
+    fell[0] = time[0] if low[0] else np.nan
+    since = time - np.fmax.accumulate(np.where(np.isnan(fell), -np.inf, fell))
+    wrong = (ready > 0.5 * vdd) & low & (since > grace)
     steps = np.diff(time)
     return float(np.sum(steps * (wrong[:-1] | wrong[1:])))
 
@@ -85,8 +99,9 @@ def case_figures(columns, vdd, ramp):
     vbn_time, _ = settle_time(time, wave.column(columns, "v(xdut.vbn)"), start, VBN_BAND)
     vbp_time, vbp = settle_time(time, wave.column(columns, "v(xdut.vbp)"), start, VBP_BAND)
     early = bias_ok_early(time, wave.column(columns, "v(xdut.bias_ok)"), wave.column(columns, "v(xdut.vbn)"), vdd)
+    ready = ready_early(time, wave.column(columns, "v(ready)"), wave.column(columns, "v(xdut.bias_ok)"), vdd)
 
-    found = {"vbn_settle": vbn_time, "vbp_settle": vbp_time, "bias_ok_early": early, "started": 1.0,
+    found = {"vbn_settle": vbn_time, "vbp_settle": vbp_time, "bias_ok_early": early, "ready_early": ready, "started": 1.0,
              "swing_ratio": settled_swing_ratio(time, difference, vdd, vbp)}
     try:
         level = measure.full_swing_level(time, difference, vdd, vbp, start, TAIL, crossing_window=CROSSING_WINDOW)
@@ -118,7 +133,7 @@ def worst_phase(phases):
 
 def main():
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    times, phases, ratios, early = [], [], [], []
+    times, phases, ratios, early, ready = [], [], [], [], []
     for case in CASES:
         found = case_figures(wave.read(folder / f"start_{case}.txt"), vdd, case.endswith("ramp"))
         name = case.replace(".", "p")
@@ -128,16 +143,19 @@ def main():
         print(f"stage_phase_deg_{name} = {found['phase']:.2f}")
         print(f"swing_ratio_{name} = {found['swing_ratio']:.3f}")
         print(f"bias_ok_early_ns_{name} = {found['bias_ok_early'] * 1e9:.3f}")
+        print(f"ready_early_ns_{name} = {found['ready_early'] * 1e9:.3f}")
         print(f"started_{name} = {found['started']:.0f}")
         times.append(found["t_swing"])
         phases.append(found["phase"])
         early.append(found["bias_ok_early"])
+        ready.append(found["ready_early"])
         if case.split("_")[0] in FLOOR_LEVELS:
             ratios.append(found["swing_ratio"])
     print(f"t_swing_ns = {worst_time(times) * 1e9:.2f}")
     print(f"stage_phase_deg = {worst_phase(phases):.2f}")
     print(f"floor_swing_ratio = {worst_ratio(ratios):.3f}")
     print(f"bias_ok_early_ns = {worst_time(early) * 1e9:.3f}")
+    print(f"ready_early_ns = {worst_time(ready) * 1e9:.3f}")
 
 
 if __name__ == "__main__":

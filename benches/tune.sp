@@ -1,5 +1,6 @@
 tune ring_vco at both ends of the locked tuning range
 .include cells/ring_vco.spice
+.include cells/vco_ready.spice
 .include benches/io.spice
 
 .param vtune=0.2
@@ -8,7 +9,7 @@ vio vio 0 {vdd}
 vtune vtune_src 0 {vtune}
 ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
 xio vio 0 vtune_src vtune en_src en ckout div vco_bench_io
-xdut vdd 0 vtune en ckout ring_vco
+xdut vdd 0 vtune en ckout ready ring_vco
 
 .control
 set wr_singlescale

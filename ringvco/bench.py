@@ -37,6 +37,20 @@ def kit_cells():
     return path
 
 
+def logic_view(folder):
+    """cells/vco_ready.spice with $ROOT written out, as signoff does for decks, in folder.
+
+    The RTL that d_cosim loads must have been compiled (make logic).
+    """
+    text = (ROOT / "cells/vco_ready.spice").read_text().replace("$ROOT", str(ROOT))
+    compiled = ROOT / "build/logic/vco_ready_cosim.so"
+    if not compiled.is_file():
+        raise SimulationError(f"{compiled}: no compiled vco_ready; run make logic")
+    path = Path(folder) / "vco_ready.spice"
+    path.write_text(text)
+    return path
+
+
 def whole_deck(settings, ring="ring_vco", extra=(), supply="{vsupply}"):
     """A deck of the whole circuit in its bench surroundings, with vtune and vsupply as parameters.
 
@@ -51,6 +65,7 @@ def whole_deck(settings, ring="ring_vco", extra=(), supply="{vsupply}"):
         f".include {settings['netlist']}",
         f".include {kit_cells()}",
         f".include {ROOT / 'cells/ring_vco.spice'}",
+        f".include {logic_view(settings['dir'])}",
         f".include {ROOT / 'benches/io.spice'}",
         *extra,
         f".param vtune=0.8 vsupply={settings['vdd']}",
@@ -59,7 +74,7 @@ def whole_deck(settings, ring="ring_vco", extra=(), supply="{vsupply}"):
         "vtune vtune_src 0 {vtune}",
         "ven en_src 0 {vsupply}",
         "xio vio 0 vtune_src vtune en_src en ckout div vco_bench_io",
-        f"xdut vdd 0 vtune en ckout {ring}",
+        f"xdut vdd 0 vtune en ckout ready {ring}",
         ".ic v(xdut.xcore.s1p)={vsupply-0.05} v(xdut.xcore.s1n)={vsupply-0.35}",
         ".end",
     ]

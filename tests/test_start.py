@@ -29,7 +29,8 @@ def columns(rise_time=20e-9, amplitude=0.4, lag_deg=45.0, en_at=1e-9, ramp=False
     return {"time": TIME, "v(xdut.outp)": 1.5 + stage4 / 2, "v(xdut.outn)": 1.5 - stage4 / 2,
             "v(xdut.xcore.s3p)": 1.5 + stage3 / 2, "v(xdut.xcore.s3n)": 1.5 - stage3 / 2,
             "v(xdut.vbn)": 0.7 * settle, "v(xdut.vbp)": VDD - (VDD - 1.3) * settle,
-            "v(xdut.bias_ok)": np.where(TIME > ok_at, VDD, 0.0), "v(en)": enable, "v(vdd)": supply}
+            "v(xdut.bias_ok)": np.where(TIME > ok_at, VDD, 0.0), "v(en)": enable, "v(vdd)": supply,
+            "v(ready)": np.zeros(TIME.size)}
 
 
 def test_case_known():
@@ -158,3 +159,36 @@ def test_worst_ratio_either_order(ratios):
 def test_no_floor_ratio_fails():
     with pytest.raises(MeasurementError):
         start_post.worst_ratio([])
+
+
+# READY AGAINST BIAS_OK
+
+def test_ready_low_while_bias_is_down_is_clean():
+    bias_ok = np.where((TIME > 30e-9) & (TIME < 60e-9), VDD, 0.0)
+    ready = np.where((TIME > 50e-9) & (TIME < 60.5e-9), VDD, 0.0)
+    assert start_post.ready_early(TIME, ready, bias_ok, VDD) == 0.0
+
+
+def test_ready_early_known():
+    bias_ok = np.where((TIME > 30e-9) & (TIME < 60e-9), VDD, 0.0)
+    ready = np.where((TIME > 50e-9) & (TIME < 65e-9), VDD, 0.0)
+    assert start_post.ready_early(TIME, ready, bias_ok, VDD) == pytest.approx(4e-9, abs=2e-12)
+
+
+def test_ready_high_from_the_start_counts():
+    ready = np.where(TIME < 20e-9, VDD, 0.0)
+    assert start_post.ready_early(TIME, ready, np.zeros(TIME.size), VDD) == pytest.approx(19e-9, abs=2e-12)
+
+
+def test_ready_early_reaches_the_figure():
+    data = columns()
+    data["v(ready)"] = np.where(TIME < 10e-9, VDD, 0.0)
+    found = start_post.case_figures(data, VDD, False)
+    assert found["ready_early"] == pytest.approx(9e-9, abs=2e-12)
+
+
+def test_missing_ready_trace_fails():
+    data = columns()
+    del data["v(ready)"]
+    with pytest.raises(MeasurementError, match="v\\(ready\\)"):
+        start_post.case_figures(data, VDD, False)

@@ -51,3 +51,58 @@ def test_stopped_divider_fails():
     data["v(div)"] = np.zeros(TIME.size)
     with pytest.raises(MeasurementError):
         whole_post.rates(data, 1.8)
+
+
+# READY
+
+def ready_columns(clock=400e6, bias_ok_at=30e-9, edges=34, vdd=1.8):
+    """bias_ok rising at bias_ok_at and READY rising `edges` CKOUT rising edges later."""
+    clock_high = (TIME * clock) % 1.0 < 0.5
+    rises = np.arange(1, 200) / clock
+    after = rises[rises > bias_ok_at]
+    ready_at = after[edges - 1] + 0.1e-9 if edges > 0 else bias_ok_at - 5e-9
+    return {"time": TIME, "v(ckout)": np.where(clock_high, vdd, 0.0),
+            "v(en)": np.where(TIME > 1.1e-9, vdd, 0.0),
+            "v(xdut.bias_ok)": np.where(TIME > bias_ok_at, vdd, 0.0),
+            "v(ready)": np.where(TIME > ready_at, vdd, 0.0)}
+
+
+def test_ready_count_known():
+    edges, delay = whole_post.ready_count(ready_columns(edges=34), 1.8)
+    assert edges == 34
+    assert delay == pytest.approx(30e-9 + 34 * 2.5e-9 - 1.1e-9, abs=3e-9)
+
+
+def test_ready_count_follows_the_clock():
+    assert whole_post.ready_count(ready_columns(clock=800e6, edges=34), 1.8)[0] == 34
+    assert whole_post.ready_count(ready_columns(edges=17), 1.8)[0] == 17
+
+
+def test_ready_before_bias_ok_counts_zero():
+    assert whole_post.ready_count(ready_columns(edges=0), 1.8)[0] == 0
+
+
+def test_ready_that_never_rises_fails():
+    data = ready_columns()
+    data["v(ready)"] = np.zeros(TIME.size)
+    with pytest.raises(MeasurementError, match="READY"):
+        whole_post.ready_count(data, 1.8)
+
+
+def test_ready_that_falls_again_fails():
+    data = ready_columns()
+    data["v(ready)"] = np.where((TIME > 120e-9) & (TIME < 130e-9), 1.8, 0.0)
+    with pytest.raises(MeasurementError, match="falls"):
+        whole_post.ready_count(data, 1.8)
+
+
+def test_missing_ready_trace_fails():
+    data = ready_columns()
+    del data["v(ready)"]
+    with pytest.raises(MeasurementError, match="v\\(ready\\)"):
+        whole_post.ready_count(data, 1.8)
+
+
+@pytest.mark.parametrize("counts, worst", [([34, 40], 40), ([40, 34], 40), ([20, 33], 20), ([33, 20], 20), ([34, 35], 35), ([35, 34], 35)])
+def test_worst_count_either_order(counts, worst):
+    assert whole_post.worst_count(counts) == worst

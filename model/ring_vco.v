@@ -1,0 +1,52 @@
+`timescale 1ns/1ps
+
+module ring_vco #(
+    parameter real STARTUP_NS = 40.0    // EN high to bias_ok, above the start bench's 6 to 38 ns
+) (
+    input  real VTUNE,
+    input  wire EN,
+    output wire CKOUT,
+    output wire READY
+);
+
+    wire bias_late;
+    wire bias_ok;
+    reg phase = 1'b0;
+
+    // TUNING LAW
+    // CKOUT against VTUNE at tt on the extracted core, from the curve and whole benches of the
+    // CI run of 2026-12-25, interpolated linearly and held flat beyond both rails.
+    function automatic real frequency_mhz(input real vtune);
+        real volts [0:8];
+        real mhz [0:8];
+        integer i;
+        begin
+            volts = '{0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.8};
+            mhz = '{268.3, 268.3, 270.5, 320.3, 425.7, 540.1, 640.2, 687.4, 716.9};
+            frequency_mhz = vtune <= volts[0] ? mhz[0] : mhz[8];
+            for (i = 0; i < 8; i = i + 1)
+                if (vtune > volts[i] && vtune <= volts[i + 1])
+                    frequency_mhz = mhz[i] + (mhz[i + 1] - mhz[i]) * (vtune - volts[i]) / (volts[i + 1] - volts[i]);
+        end
+    endfunction
+
+    // BIAS
+    // The rise is delayed and the fall is not, and the delay is inertial, so every EN rise
+    // restarts the whole start-up time, also after a short low pulse.
+    assign #(STARTUP_NS, 0) bias_late = EN;
+    assign bias_ok = EN === 1'b1 && bias_late === 1'b1;
+
+    // RING
+    always begin
+        wait (EN === 1'b1);
+        #(500.0 / frequency_mhz(VTUNE));
+        phase = EN === 1'b1 ? ~phase : 1'b0;
+    end
+
+    always @(negedge EN) phase = 1'b0;
+
+    assign CKOUT = EN === 1'b1 && phase;
+
+    vco_ready logic_block (.ckout(CKOUT), .en(EN), .bias_ok(bias_ok), .ready(READY));
+
+endmodule
