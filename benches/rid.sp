@@ -82,17 +82,21 @@ let rid_small_signal = (1 / $gds_s) * (1 + rts_sim * ($gm_s + $gmb_s)) + rts_sim
 
 * HAND VALUE
 * Equations of "The MOSFET: Device Equations" (Leach), sections on gm, gmb, r0 and the Norton
-* drain circuit. gm is the square law's 2 I / (Vgs - Vth) at the bias current, with the
-* threshold that the operating point reports. The body factor is from the kit's nfet_01v8 card,
-* bin 4 (L 1 to 2 um, W 7 um and up): k1 = 0.517 V^0.5, k2 = -0.021, phi_s = 0.4 + UT ln(ndep/ni)
-* = 1.00 V at ndep = 1.7e17 cm^-3. r0 = (V_A + V_DS) / I_D with V_A = 12.58 V per um of channel,
-* from `signoff sim signoff/ring_vco.toml early --corner tt` (one 8/1 um finger at Vgs 0.81 V,
+* drain circuit. The tail runs in moderate inversion (0.11 to 0.15 V of overdrive above the
+* threshold that the operating point reports), where the square law's 2 I / Vov gives up to 32 %
+* too much gm, so gm is taken as 2 I / (Vov + 2 n UT), which tends to I / (n UT) in weak
+* inversion, with n = 1 + gmb/gm. The body factor is from the kit's nfet_01v8 card, bin 4 (L 1 to
+* 2 um, W 7 um and up): k1 = 0.517 V^0.5, k2 = -0.021, phi_s = 0.4 + UT ln(ndep/ni) = 1.00 V at
+* ndep = 1.7e17 cm^-3. r0 = (V_A + V_DS) / I_D with V_A = 12.58 V per um of channel, from
+* `signoff sim signoff/ring_vco.toml early --corner tt` (one 8/1 um finger at Vgs 0.81 V,
 * Vds 0.9 V, Vsb 0.09 V: r0 I = 13.39 V). R_ts is the card's body sheet value at the corner over
 * the drawn squares, plus its 345.8 ohm um head term over the width, with the body's tc1 of
 * 0.514e-3/K.
 let vov = $vgs_bias - $vs_s - $vth_s
-let gm_hand = 2 * $i_tail / vov
-let gmb_hand = gm_hand * (0.517 / (2 * sqrt(1.00 + $vs_s)) + 0.021)
+let chi = 0.517 / (2 * sqrt(1.00 + $vs_s)) + 0.021
+let thermal_voltage = 8.617e-5 * ($celsius_s + 273.15)
+let gm_hand = 2 * $i_tail / (vov + 2 * (1 + chi) * thermal_voltage)
+let gmb_hand = gm_hand * chi
 let r0_hand = (12.58 * 1 + $vds_bias - $vs_s) / $i_tail
 let rts_hand = ($rsh_s * (3 + 0.247) / 1.41 + 345.8 / (1.41 + 0.156)) * (1 + 0.514e-3 * ($celsius_s - 30))
 let rid_hand = r0_hand * (1 + rts_hand * (gm_hand + gmb_hand)) + rts_hand

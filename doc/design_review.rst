@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 requirements and the plan. They worked concrete cases through it (headroom, range, stability
 and start-up at the worst corner, the logic's sequences, CPU time) and reported only faults they
 could show. A second reading of the plan added two more cases (R1 and R2). A review of the first cut's
-netlists and waveforms, and of its drawn core, added R3 to R9. Every fix below is
+netlists and waveforms, and of its drawn core, added R3 to R9, and a review of the model, the
+logic and the hand analysis added R10 to R14. Every fix below is
 in the architecture. The last column names the bench, test or run that covers the case; "open"
 means that the part it needs is not built yet and the case stands in ``signoff/pending``.
 
@@ -77,13 +78,19 @@ means that the part it needs is not built yet and the case stands in ``signoff/p
        synchroniser never acts once CKOUT stops.
      - serious
      - Reset is not EN or not bias_ok, asserted at once and released through two CKOUT flops.
-     - open: vco_ready is not built yet
+     - ``logic`` (logic_bench: EN high from time zero, EN falling as CKOUT stops, CKOUT that
+       stops and restarts; logic_reset in Icarus), ``start`` (project row ready_reset, the
+       supply ramp with EN high and the EN pulses included) and ``whole`` (project row
+       ready_after_enable)
    * - DR9
      - The logic cannot close a 1.0 ns period at the slow corner.
      - serious
      - The first flop divides CKOUT by two. Each timing corner is held to the core's top
        frequency at that process.
-     - open: vco_ready and its flow are not built yet
+     - ``flow`` (flow_setup_slack and flow_hold_slack at 606.8 MHz on ss_100C_1v60 and
+       959.0 MHz on ff_n40C_1v95 with a 5 % derate, each corner timed alone; project rows
+       ready_gate_level and ready_gate_reset run the routed netlist through the same Icarus
+       benches without delays)
    * - DR10
      - Power allocations add up to 2.6 mW against a 2.5 mW target.
      - minor
@@ -167,6 +174,43 @@ means that the part it needs is not built yet and the case stands in ``signoff/p
      - The V-to-I feeds VBN 11:8, the tail is 32/1 µm over about 1 kΩ, and the boost resistor
        is 2.6 kΩ. Static pushing at ss_cold stays at 4.17 %/V.
      - ``tune``, ``push`` and ``whole`` on the extracted core; pushing pending at ss_cold
+
+   * - R10
+     - The hand r_id of the tail_resistance row took gm, gmb and gds from the simulator at the
+       same point, so it agreed by construction (0.13 %) and could not show a wrong hand model.
+     - serious
+     - The hand value now uses the bias current and the overdrive for gm, the kit card's body
+       factor for gmb, a measured Early voltage per µm for r0 and the sheet value for R_ts. It
+       misses 25 % at ff_hot (31.4 %), and the row is pending.
+     - ``rid`` at every corner, beside ``early`` for the Early voltage
+   * - R11
+     - An Icarus image in d_cosim runs once a process, so every transient after a reset lost
+       the logic and READY stayed low.
+     - serious
+     - vco_ready runs in the whole circuit as a Verilator model (``make logic``).
+     - ``whole`` (READY in the mid-band and VTUNE = VDD cases), command benches' searches
+   * - R12
+     - An input bridge with a gap between its two levels passes through the unknown state, and a
+       four-state simulator counts every CKOUT edge twice.
+     - serious
+     - The bridge switches at one level, VDD/2.
+     - ``whole`` (ready_after_enable counts 34 edges at tt)
+   * - R13
+     - All tails share VBN, so the V-to-I's noise moves every stage together, and the plan had
+       no budget for it.
+     - serious
+     - The phase-noise estimate carries the bias path as its own term beside the delay cell's.
+       The floor reference's diode, through the 4:1 floor mirror, sets two thirds of VBN's
+       noise. phase_noise is unmet at tt, ff_cold and ff_hot and pending.
+     - ``pnoise`` at every corner
+   * - R14
+     - A generated clock on the divider's own output stops the flow's clock-tree builder, and a
+       counter on CKOUT with a clock enable misses setup at the slow corner.
+     - serious
+     - The counter clock comes from an AND gate after the divider, where the constraints
+       define it. The divider is held high until the synchroniser releases, so the removal
+       check on the counter's reset is cut with a stated reason.
+     - ``flow``
 
 Recorded runs
 -------------

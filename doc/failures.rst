@@ -405,3 +405,112 @@ Neither gains enough to keep, and the design stays at 2.6 kΩ and 170 fF. The ro
 2.5 ns of margin at the worst crossing, which ``signoff/crossings.toml`` holds in CI. The
 undershoot comes from the mirror's cascode bias pc recovering after BOOST, as found on the
 first cut, and is the next thing to mend.
+
+Icarus model stopped after the first transient
+----------------------------------------------
+
+vco_ready first ran in the whole-circuit benches as an Icarus image through d_cosim
+(simulation = "ivlng"). The first transient of a deck ran, but every transient after a
+``reset`` gave "This VVP simulation has already run and can not be reused" and READY stayed
+low, so the second and third cases of the whole bench and every search of the command benches
+lost their logic (``signoff sim signoff/ring_vco.toml whole --corner tt``, build/me/whole_tt).
+The RTL is now built by Verilator (``ngspice vlnggen``, ``make logic``) behind a wrapper with
+one input and one output vector, and a scratch deck gave READY at 80.28 ns in two transients
+in a row (build/me/cosim).
+
+Two rising edges for every CKOUT edge
+-------------------------------------
+
+With the input bridge at in_low = 0.6 V and in_high = 1.2 V the digital clock passed through
+the unknown state on each edge, and Icarus took 0 to x and x to 1 as two rising edges. A
+counter of the scratch deck advanced twice for every clock edge, 40 ps apart (build/me/cosim).
+The bridge now switches at one level, VDD/2.
+
+Logic timing at the slow corner
+-------------------------------
+
+Two forms of vco_ready missed timing in the stock flow before the present one
+(``signoff sim signoff/ring_vco.toml flow``; the scratch folder was reused, so those runs are
+gone).
+
+- A counter clocked by CKOUT with a clock enable from the divider and a two-cycle exception
+  missed setup by 0.24 ns at ss_100C_1v60 against the 1.648 ns of the slow corner. The
+  divider's clock-to-output alone was 0.97 ns, and the enable then passed a multiplexer.
+- A divided clock with a second release flop on it gave a hold miss of 1.28 ns in the flow,
+  with both corners loaded in one session, and a removal miss of 0.03 ns at the slow corner.
+  The hold repair gave up.
+
+The counter now runs on a divided clock from an AND gate after the divider, on which the
+constraints define the generated clock, and the divider is held high until the synchroniser
+releases, so the divided clock has no edge within a CKOUT period of the release.
+
+Hand r_id far above the simulation at ss_cold
+---------------------------------------------
+
+With the tail's r_id worked by hand (the square law's gm at the operating point's overdrive,
+gmb from the kit card's body factor, r0 from an Early voltage measured at Vds = 0.81 V and
+R_ts from the sheet value), ``rid`` agreed within 4.7 % at tt and 17.9 % at ff_hot, but gave
+474 kΩ against 293 kΩ at ss_cold (+62 %, build/me/rid_ss_cold). Three causes add up there.
+The tail has only 0.50 V across it, where its Early voltage is about two thirds of the value
+at 0.81 V, it runs in moderate inversion at 0.11 V of overdrive, where the square law gives
+32 % too much gm, and the body term grows with it.
+
+- Attempt 1: r0 = V_A L / I_D with V_A per µm from the early bench, 61.9 % at ss_cold.
+- Attempt 2: r0 = (V_A + V_DS) / I_D (the reference's form), 58.1 % at ss_cold, 4.9 % at tt,
+  4.3 % at ss_hot, 15.9 % at ff_cold and 15.6 % at ff_hot (build/me/rid_CORNER).
+- Attempt 3: attempt 2 with gm = 2 I / (Vov + 2 n UT), the usual bridge from strong to weak
+  inversion, worked from the same runs' operating points: +22.6 % at ss_cold, -16.9 % at tt,
+  -16.6 % at ss_hot, -8.3 % at ff_cold and -31.4 % at ff_hot, where the term 2 n UT is
+  largest and takes too much from gm.
+
+The bench uses attempt 3, whose worst error is the smallest. The hand value misses the
+specification's 25 % at ff_hot, and the cause is that no single square-law gm and constant
+Early voltage holds for a tail between moderate inversion at 0.50 V of drain (ss_cold) and
+1.20 V of drain at 85 °C (ff_hot). The row stands in ``signoff/pending`` with its figure.
+
+Model and phase noise
+---------------------
+
+The ``pnoise`` estimate misses the specification's -88 dBc/Hz at 1 MHz from 440 MHz at tt,
+ff_cold and ff_hot (``signoff sim``, build/h1_pnoise_CORNER):
+
+=========  ===========  ===========  ===========
+Corner     Cell         Bias         Sum
+           (dBc/Hz)     (dBc/Hz)     (dBc/Hz)
+=========  ===========  ===========  ===========
+tt         -94.91       -88.16       -87.32
+ss_cold    -97.78       -90.32       -89.60
+ss_hot     -94.70       -89.22       -88.14
+ff_cold    -95.64       -87.07       -86.51
+ff_hot     -92.08       -85.87       -84.94
+=========  ===========  ===========  ===========
+
+The bias term sets the figure. At tt VBN carries 29.7 nV/√Hz at 1 MHz, and the tails' Gm of
+484 µS with the ring's 3.84 MHz/µA turns it into 55 Hz/√Hz of frequency noise. A breakdown of
+that density by device (scratch .noise of the V-to-I at the 440 MHz VTUNE, build/h1_scratch)
+puts 50 to 52 % of it in xnd, the floor reference's small diode, whose noise current reaches
+VBN through the 4:1 floor mirror and then the 11:8 mirror. The floor path as a whole is 63 to
+69 %, the VBN diode 14 to 16 % and the PMOS mirror 13 to 18 %, at tt, ff_cold and ff_hot
+alike. Flicker noise is 10 to 20 % of the density at 1 MHz.
+
+We made three attempts on the estimate at tt, each to find out whether it overstates the noise:
+
+1. The delay cell biased by the real network (VBN from a tail diode at the ring's current, VBP
+   from the replica and the OTA) instead of ideal sources: 1.0691 mV of output noise against
+   1.0690 mV (build/h1_attempt1_tt). The bias network's noise is common-mode at the cell.
+2. VBN loaded by the extracted core, the OTA and the buffer at their operating point instead of
+   five tail copies: 29.75 nV/√Hz, unchanged (build/h1_attempt2_tt).
+3. VTUNE from a noiseless source instead of the loop filter's 10 kΩ: 29.49 nV/√Hz, so
+   pn_bias -88.24 and the sum -87.39 dBc/Hz (build/h1_attempt3_tt). The bench keeps the 10 kΩ
+   source that every testbench uses.
+
+The estimate stands, and the repair lies in the V-to-I. Without xnd's share the sum would be
+-89.6 (tt), -89.2 (ff_cold) and -87.3 dBc/Hz (ff_hot). Without the whole floor path's share it
+would be -90.5, -90.3 and -88.4 dBc/Hz, so ff_hot also needs the floor current's noise
+filtered or a floor mirror closer to 1:1. Either change moves the floor's settling after EN
+and must be checked with ``start``.
+
+The model itself agrees with the transistors within 0.78 % at tt (``model``,
+build/h1_model_tt). The plain slew law f = I / (8 C (VDD - VBP)) fits the core's sweep within
+0.54 % at tt and 3.3 % at ss_cold (scratch, build/h1_scratch/m_ss_cold), so no fitted exponent
+is needed.

@@ -31,9 +31,13 @@ their drain junctions do not follow VDD.
 Every block is a hand-written transistor netlist in `cells/`. vco_core is drawn in Magic by
 `layout/vco_core.tcl` from the kit's device generators, and every bench simulates its extracted
 netlist (capacitance only). The V-to-I, OTA and buffer are simulated from their schematics with
-junction areas and estimated wire loads. Static pushing at ss_cold and pushing through fast
-supply steps are not met. The Python model, the phase-noise estimate and the vco_ready logic are
-not built yet. `signoff/pending` lists every unmet row and every missing part.
+junction areas and estimated wire loads. vco_ready (`rtl/vco_ready.sv`) raises READY once CKOUT
+has run 32 cycles with the bias up. It is checked in Icarus, taken through the kit's stock
+OpenROAD flow, and run inside the whole circuit as a Verilator model through ngspice's
+d_cosim. The Python model (`model/ring_vco.py`) takes its parameters from block simulations at
+each corner and gives the phase-noise estimate. Static pushing at ss_cold, pushing through
+fast supply steps, the phase-noise estimate at three corners and the hand r_id at ff_hot are
+not met. `signoff/pending` lists every unmet row.
 
 ## Results
 
@@ -79,20 +83,23 @@ The tuning curves come from the curve bench at each corner, run on the extracted
 ## Use
 
 `signoff` is a tool this project needs. It must be installed on the machine, together with
-ngspice, Magic and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is
+ngspice, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under
+`$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make main` | draws the core, then the whole circuit at tt: frequency, swing and power |
+| `make main` | builds the core and the logic, then the whole circuit at tt: frequency, swing, power and READY |
 | `make test` | the unit tests of the project's measurements |
 | `make bench BENCH=push CORNER=ss_cold` | one bench at one corner |
 | `make signoff` | every row at every corner, as CI runs it |
 | `make split` | the pushing split with and without the pair's drain junctions |
 | `make curves` | the tuning curves at the five corners, drawn into doc/tuning.png |
 | `make layout` | vco_core from `layout/vco_core.tcl` into build/layout |
+| `make logic` | vco_ready as a Verilator model for d_cosim into build/logic |
+| `make build` | both of the above, which every bench needs |
 
-`.ci/run` installs what it needs, runs `make test`, draws the core with `make layout`, and then
+`.ci/run` installs what it needs, runs `make test`, builds the core and the logic with `make build`, and then
 runs `signoff run` on each configuration in `signoff/`. It prints each bench's wall-clock time
 and the pending list.
 
@@ -100,7 +107,10 @@ and the pending list.
 
 | Folder | Contents |
 |---|---|
-| cells | one block a file: vco_tail, vco_delay, vco_replica, vco_core, vco_ota, vco_v2i, vco_buffer, ring_vco |
+| cells | one block a file: vco_tail, vco_delay, vco_replica, vco_core, vco_ota, vco_v2i, vco_buffer, ring_vco, and vco_ready's d_cosim wrapper |
+| rtl | vco_ready, synthesisable SystemVerilog |
+| model | the Python model and the behavioural Verilog view of ring_vco |
+| flow | the stock OpenROAD flow's configuration and constraints for vco_ready |
 | benches | ngspice decks and command benches, one a figure |
 | ringvco | waveform measurements and the one-session search used by the command benches |
 | layout | the Magic script that draws vco_core, and its plot script |
