@@ -514,3 +514,17 @@ The model itself agrees with the transistors within 0.78 % at tt (``model``,
 build/h1_model_tt). The plain slew law f = I / (8 C (VDD - VBP)) fits the core's sweep within
 0.54 % at tt and 3.3 % at ss_cold (scratch, build/h1_scratch/m_ss_cold), so no fitted exponent
 is needed.
+
+We then tried the V-to-I itself in scratch .noise runs of the bias deck at ff_hot, VTUNE at the
+440 MHz point (build/me/noise, schematic V-to-I, the kit's ff models at 85 °C):
+
+1. The floor reference at four times its current (rfl a quarter as long, its devices four times
+   as wide) and xnd as wide as xfloor, so the floor mirror is 1:1. VBN's noise falls from 33.4
+   to 23.9 nV/√Hz, which puts the sum near -87.1 dBc/Hz, still short.
+2. With that floor and the gate of the mirror's output device xpb held by an ideal source, the
+   output side alone (xpb, its cascode and the VBN diode) leaves 15.0 nV/√Hz. Even a silent
+   input side would then give about -89.4 dBc/Hz at ff_hot.
+
+So the limit needs both a quieter floor and a quieter mirror output and diode, which means more
+degeneration in the V-to-I than its headroom at ss_cold allows today. The repair was not
+built, and phase_noise stands in ``signoff/pending``.
