@@ -4,7 +4,7 @@ BENCH   ?= whole
 PYTHON  ?= python3
 OUT     ?= build/work
 
-.PHONY: setup build main test bench signoff split curves layout logic clean
+.PHONY: setup build main test bench signoff split curves datasheet layout logic clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -35,6 +35,21 @@ curves: build
 		signoff sim $(CONFIG) curve --corner $$corner --out build/curves/$$corner -j 1 || exit 1; \
 	done
 	$(PYTHON) -m benches.plot_curves build/curves doc/tuning.png
+
+# datasheet plots and the power-down current at the five corners, one run a bench and corner;
+# the tuning curves come from the curves target's runs
+datasheet: curves
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+		for bench in model push off; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/datasheet/$$bench/$$corner -j 1 || exit 1; \
+		done; \
+	done
+	signoff sim $(CONFIG) start --corner tt --out build/datasheet/start -j 1
+	signoff sim $(CONFIG) step --corner tt --out build/datasheet/step -j 1
+	$(PYTHON) -m benches.plot_curves build/curves doc/tuning_model.png build/datasheet/model
+	$(PYTHON) -m benches.plot_push build/datasheet/push doc/pushing.png
+	$(PYTHON) -m benches.plot_start build/datasheet/start/spec/start/tt doc/startup.png
+	$(PYTHON) -m benches.plot_step build/datasheet/step/spec/step/tt doc/step.png
 
 # everything that signoff reads: the drawn core and the compiled logic
 build: layout logic

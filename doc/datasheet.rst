@@ -2,24 +2,85 @@ fleck-ring datasheet
 ====================
 
 fleck-ring is a four-stage differential ring VCO for the PLL of a sub-GHz ISM radio, on the
-SKY130 1.8 V devices. Each stage is a source-coupled lvt NMOS pair with symmetric lvt PMOS loads
-(a diode beside an equal current source at VBP) and a source-degenerated tail. A replica
-half-cell and a 5T OTA hold VBP so that the low level of the swing equals VBP. VTUNE drives a
-degenerated transconductor whose current adds to a threshold-referenced floor and is mirrored
-11:8 into a diode copy of the tail, which makes VBN for every stage. A two-phase
-differential-to-CMOS buffer drives CKOUT.
+SKY130 1.8 V devices. It tunes 400 to 480 MHz at every corner of process, supply (1.62 to
+1.98 V) and temperature (-40 to 85 °C), drives the divider with a rail-to-rail clock and flags
+when that clock is valid. It is built to hold its frequency while a digital baseband shares its
+supply.
 
-vco_core is drawn in Magic (doc/layout.rst) and every figure below comes from its extracted
-netlist (capacitance only), with the other blocks on their schematics. Corner figures come from
-the CI run on a clean clone on 2026-12-25 (``signoff run signoff/ring_vco.toml``), the crossings
-from ``signoff sim`` runs of the same circuit on that day (build/x2), and the tuning curves from
-the curve bench at the five corners on that day.
+Design
+------
+
+::
+
+               ┌─────────┐  VBN   ┌──────────────────┐ OUTP, OUTN ┌────────────┐  CKOUT
+    VTUNE ────►│ vco_v2i ├───────►│ vco_core         ├───────────►│ vco_buffer ├────┬───► divider
+    EN ───────►│         │        │ four delay cells │            └────────────┘    │
+               └────┬────┘        │ and the replica  │                              ▼
+                    │             └──┬────────────▲──┘                        ┌───────────┐
+                    │             REP│            │VBP                        │ vco_ready ├──► READY
+                    │             ┌──▼────────────┴──┐                        └─────▲─────┘
+                    │             │     vco_ota      │                              │
+                    │             └──────────────────┘                              │
+                    └─────────────────────────── bias_ok ───────────────────────────┘
+
+Each delay cell is a source-coupled lvt NMOS pair with symmetric lvt PMOS loads, a diode beside
+an equal current source at VBP, over a source-degenerated tail. The pairs sit in isolated
+p-wells tied to their own common source. A replica half-cell and a 5T OTA hold VBP so that the
+low level of the swing equals VBP, which keeps each load's current-voltage curve symmetric.
+vco_v2i turns VTUNE into the tail current of every stage through a degenerated transconductor,
+adds it to a floor current referenced to an lvt PMOS threshold and mirrors the sum 11:8 into a
+diode copy of the tail, which makes VBN. A two-phase differential-to-CMOS buffer taps stage 4
+and drives CKOUT. vco_ready counts CKOUT once the bias is up and raises READY. EN reaches
+every block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Contents
+   * - vco_tail
+     - nfet_01v8, W/L = 32/1 µm, over about 1 kΩ of res_high_po, used by every cell, the
+       replica and the VBN diode
+   * - vco_delay
+     - nfet_01v8_lvt pair (12/0.15 µm) in its own p-well, pfet_01v8_lvt loads (12/0.45 µm),
+       vco_tail
+   * - vco_replica
+     - one load and one input device with its gate at VDD, on the cell's well and tail
+   * - vco_core
+     - four vco_delay with the crossing at the wrap, vco_replica, buffer dummies on stages 1
+       to 3 and the power-down kick, drawn in Magic (doc/layout.rst)
+   * - vco_ota
+     - 5T OTA biased from the floor reference, and the clamp that holds VBP at REP during
+       start-up
+   * - vco_v2i
+     - floor reference with start-up, transconductor, cascoded 11:8 PMOS mirror, VBN diode,
+       enable boost and its timers, the bias detector (bias_ok) and the power-down switches
+   * - vco_buffer
+     - two converters and a cross-coupled pair, rail-to-rail CKOUT, off while EN is low
+   * - vco_ready
+     - synchroniser, divide-by-2 and 5-bit counter on CKOUT, cleared by EN or bias_ok low
+
+Every node of the ring slews through the load swing with about half the tail current. The
+swing grows with the current, so the frequency rises a little less than in proportion to it::
+
+    I_tail = 11/8 (I_floor + I_gm(VTUNE)),   f = I_tail / (8 C (VDD - VBP)),
+    VDD - VBP = |Vt| + sqrt(I_tail / beta)
+
+C is the capacitance of one ring node, and ``|Vt|`` and beta belong to the loads. I_gm is zero
+below the transconductor's threshold, near 0.45 V at tt, where the floor alone sets the
+frequency. At the top a cascode on the transconductor's drain bounds I_gm, which keeps the
+ring's headroom with VTUNE at VDD. The curve is therefore bent. K_VCO near each corner's
+440 MHz point lies between about 460 MHz/V (ss_cold and ss_hot) and 700 MHz/V (ff_hot), taken
+over the 0.2 V steps of the curve bench, and the PLL's loop must allow for that range.
+model/ring_vco.py fits this law at each corner to block simulations made at that corner.
 
 Ports
 -----
 
 .. list-table::
    :header-rows: 1
+   :widths: 10 12 24 54
 
    * - Port
      - Direction
@@ -28,7 +89,7 @@ Ports
    * - VDD
      - supply
      - 1.62 to 1.98 V
-     - shared with the digital baseband
+     - Shared with the digital baseband.
    * - VSS
      - ground
      -
@@ -36,101 +97,245 @@ Ports
    * - VTUNE
      - analog in
      - 0.2 to 1.4 V in lock, 0 V to VDD in acquisition
-     - gate load only, fed from the loop filter
+     - Gate load only, fed from the loop filter.
    * - EN
      - digital in
      - 1.8 V CMOS
-     - high enables; low powers down and kicks stage 1
+     - High enables. Low powers the IP down and kicks stage 1.
    * - CKOUT
      - digital out
      - rail to rail
-     - drives the divider's first flip-flop; low while EN is low
+     - Drives the divider's first flip-flop. Low while EN is low.
+   * - READY
+     - digital out
+     - rail to rail
+     - Rises on exactly the 34th CKOUT rising edge after EN and bias_ok are both high (2 edges
+       through the reset synchroniser, then 32 counted), once CKOUT has run 32 cycles with the
+       bias up. Falls at once, without a clock, when EN or bias_ok falls, and is low after
+       power-up with EN already high. The receiver must synchronise it to its own clock.
 
-READY and the vco_ready logic are not built yet. VBN, VBP, REP and bias_ok are test nets.
+VBN, VBP, REP and bias_ok are internal test nets.
 
-Performance
------------
+Results
+-------
+
+The figures below come from the CI run on a clean clone on 2026-12-25 (``signoff run
+signoff/ring_vco.toml``). vco_core was simulated from its extracted layout (capacitance only)
+and the V-to-I, OTA and buffer from their schematics with junction areas and estimated wire
+loads, which the View column calls "extracted". Each figure spans the five corners (tt, ss_cold,
+ss_hot, ff_cold, ff_hot) unless the row names fewer, with the corners at its ends. That run
+predates vco_ready and the READY port. The rows that its benches add, and those of the model and
+the phase-noise estimate, are marked "to be filled from the CI run" with the bench that fills
+them. Rows marked "project" are the project's own rows in ``signoff/ring_vco.toml``, the others
+are the specification's.
 
 .. list-table::
    :header-rows: 1
+   :widths: 20 24 30 14 12
 
-   * - Parameter
-     - Condition
-     - Value
+   * - Row
+     - Limit
+     - Result
+     - View
      - Bench
-   * - Frequency at tt
-     - VTUNE 0.2 / 0.8 / 1.4 V
-     - 268 / 426 / 687 MHz
-     - tune, whole
-   * - Frequency at VTUNE 0.2 V
-     - five corners
-     - 211 (ss_hot) to 357 MHz (ff_cold)
+   * - frequency_low
+     - f(0.2 V) ≤ 400 MHz
+     - 211 (ss_hot) to 356.7 MHz (ff_cold)
+     - extracted
      - tune
-   * - Frequency at VTUNE 1.4 V
-     - five corners
-     - 538 (ss_hot) to 909 MHz (ff_cold)
+   * - frequency_high
+     - f(1.4 V) ≥ 480 MHz
+     - 538.5 (ss_hot) to 909 MHz (ff_cold)
+     - extracted
      - tune
-   * - CKOUT at VTUNE = VDD
-     - five corners
-     - 553 (ss_hot) to 959 MHz (ff_cold)
+   * - frequency_top (project)
+     - CKOUT at VTUNE = VDD ≥ 480 MHz
+     - 553.3 (ss_hot) to 959 MHz (ff_cold)
+     - extracted
      - whole
-   * - Supply pushing
-     - 440 MHz, 1.62 to 1.98 V
-     - 2.36 (tt) to 4.17 %/V (ss_cold, not met); 2.21 to 2.57 %/V over 5 samples at tt
+   * - function_typical
+     - 400 to 480 MHz at VTUNE 0.8 V, tt
+     - 425.7 MHz
+     - extracted
+     - whole
+   * - function_corners
+     - divide ratio 1.99 to 2.01, VTUNE at 0 V and at VDD
+     - 2.00 at every corner
+     - extracted
+     - whole
+   * - pushing
+     - ≤ 3 %/V at 440 MHz, 1.62 to 1.98 V
+     - **4.17 %/V at ss_cold, not met**, and 2.36 (tt) to 2.82 %/V at the other corners
+     - extracted
      - push
-   * - Pushing by a 100 mV supply step
-     - 440 MHz, 0.2 ns edges, worst period within 30 ns
-     - 30.3 (ss_hot) to 53.0 %/V (ss_cold), not met
+   * - pushing_mismatch
+     - ≤ 3 %/V, 5 samples at tt
+     - 2.21 to 2.57 %/V
+     - extracted
+     - push
+   * - pushing_stretch
+     - ≤ 1 %/V, stretch
+     - 2.36 to 4.17 %/V, missed at every corner
+     - extracted
+     - push
+   * - pushing_dynamic (project)
+     - ≤ 3 %/V, worst period within 30 ns of a 100 mV step
+     - **30.3 (ss_hot) to 53.0 %/V (ss_cold), not met**
+     - extracted
      - step
-   * - Replica-loop phase margin
-     - VTUNE 0.2, 0.8, 1.4 V
+   * - loop_phase_margin
+     - ≥ 55° at VTUNE 0.2, 0.8 and 1.4 V
      - 78.2° (ss_cold) to 80.0° (ss_hot)
+     - extracted
      - loop
-   * - Start-up to full swing
-     - from EN, both initial states, a supply ramp and EN low pulses of 2, 5 and 10 ns
+   * - startup_time
+     - ≤ 50 ns, both initial states
      - 6.3 (ff_cold) to 37.7 ns (ff_hot)
+     - extracted
      - start
-   * - Floor swing
-     - VTUNE 0 and 0.2 V, against 2 (VDD - VBP)
+   * - startup_mode
+     - 35° to 55° between stages
+     - 46.2° to 46.5°
+     - extracted
+     - start
+   * - floor_swing (project)
+     - ≥ 0.6 of 2 (VDD - VBP) at VTUNE 0 and 0.2 V
      - 0.735 (ff_hot) to 0.822 (ss_hot)
+     - extracted
      - start
-   * - BIAS_OK high before VBN is at 90 %
-     - every start-up case
-     - 0 ns
+   * - bias_ok_early (project)
+     - 0 ns of bias_ok high with VBN below 90 %
+     - 0 ns at every corner
+     - extracted
      - start
-   * - Duty cycle of CKOUT
-     - 480 MHz
-     - 49.0 to 49.9 %; 47.4 to 50.6 % over 10 samples at tt, 46.7 to 51.7 % at ff_hot
+   * - ready_reset (project)
+     - 0 ns of READY high once bias_ok has been low for 1 ns
+     - see start (to be filled from the CI run)
+     - extracted, logic in d_cosim
+     - start
+   * - ready_after_enable (project)
+     - 33 to 35 CKOUT edges from bias_ok to READY
+     - see whole (to be filled from the CI run)
+     - extracted, logic in d_cosim
+     - whole
+   * - duty_cycle
+     - 45 to 55 % at 480 MHz
+     - 49.0 (ss_cold) to 49.9 %
+     - extracted
      - duty
-   * - Power
-     - 440 MHz, tt, buffer included
-     - 1.93 mW
+   * - duty_cycle_mismatch
+     - 45 to 55 %, 10 samples at tt
+     - 47.4 to 50.6 %
+     - extracted
+     - duty
+   * - duty_cycle_mismatch_ff_hot (project)
+     - 45 to 55 %, 10 samples at ff_hot
+     - 46.7 to 51.7 %
+     - extracted
+     - duty
+   * - phase_noise
+     - ≤ -88 dBc/Hz at 1 MHz from 440 MHz
+     - see pnoise (to be filled from the CI run)
+     - model, an estimate from .noise of one delay cell
+     - pnoise
+   * - power
+     - ≤ 4 mW at 440 MHz, tt, buffer included
+     - 1.93 mW without vco_ready. With it, see power (to be filled from the CI run).
+     - extracted
      - power
-   * - Tail I·r_id
-     - ring's tail drain voltage, VTUNE 0.8 V
-     - 34 V at tt
+   * - tail_resistance
+     - hand r_id within 25 % of simulation
+     - see rid (to be filled from the CI run). ``signoff sim`` runs of the present bench gave
+       8.3 (ff_cold) to **31.4 % (ff_hot), not met** ("Tail resistance" below)
+     - schematic tail at the extracted ring's bias
      - rid
+   * - model_agreement
+     - model within 5 % of the transistors over VTUNE 0.2 to 1.4 V, tt
+     - see model (to be filled from the CI run)
+     - model against extracted
+     - model
+   * - logic_bench
+     - 0 failed checks
+     - see logic (to be filled from the CI run)
+     - RTL in Icarus
+     - logic
+   * - logic_reset
+     - 0 outputs unknown after reset
+     - see logic (to be filled from the CI run)
+     - RTL in Icarus
+     - logic
+   * - flow_violations
+     - 0 routing and antenna violations
+     - see flow (to be filled from the CI run)
+     - routed vco_ready
+     - flow
+   * - flow_setup_slack
+     - ≥ 0 ns at the slow and fast corners, 5 % derate
+     - see flow (to be filled from the CI run)
+     - routed vco_ready
+     - flow
+   * - flow_hold_slack
+     - ≥ 0 ns at the slow and fast corners, 5 % derate
+     - see flow (to be filled from the CI run)
+     - routed vco_ready
+     - flow
+   * - ready_gate_level (project)
+     - 0 failed checks on the routed netlist
+     - see flow (to be filled from the CI run)
+     - gate level, zero delay
+     - flow
+   * - ready_gate_reset (project)
+     - 0 outputs unknown after reset on the routed netlist
+     - see flow (to be filled from the CI run)
+     - gate level
+     - flow
 
-Power at 440 MHz and tt is shared as 0.45 mW in the V-to-I and floor, 0.82 mW in the ring and
-replica, 0.02 mW in the OTA and 0.64 mW in the buffer.
+Static pushing at ss_cold and pushing through fast supply steps are not met and stand in
+``signoff/pending``. With its present hand value, tail_resistance misses at ff_hot (see "Tail
+resistance"). At ss_cold and 1.62 V the drawn ring needs about 140 µA a stage for 440 MHz, and
+the common-source dip then leaves the tails too little drain voltage. Through a supply step the
+core's own first cycle, in which the pairs recharge their common-source nodes, already moves the
+period by 2.4 to 4.1 %/V with ideal bias. doc/failures.rst gives the attempts on both. The flow
+times vco_ready at the core's highest CKOUT for each process, 606.8 MHz (ss_cold) for the slow
+corner and 959.0 MHz (ff_cold) for the fast one.
 
-The tuning curve is strongly bent. The transconductor has no effect below about 0.45 V at tt,
-so the floor sets the bottom of the range, and the gain is highest near the middle of the band.
-Taken over the 0.2 V steps of the curve bench, K_VCO near each corner's 440 MHz point lies
-between about 460 MHz/V (ss_cold and ss_hot) and 700 MHz/V (ff_hot), which the PLL's loop design must
-allow for.
+Power at 440 MHz and tt in the same CI run, before vco_ready, was shared as 0.45 mW in the
+V-to-I and floor, 0.82 mW in the ring and replica, 0.02 mW in the OTA and 0.64 mW in the buffer.
+The drawn core (DRC, LVS, its own swing row and a planted layout fault) is judged in
+``signoff/vco_core.toml``, whose results are in doc/layout.rst.
 
-.. image:: tuning.png
+Tail resistance
+~~~~~~~~~~~~~~~
 
-Start-up and power-down
------------------------
+The rid bench holds a vco_tail at the gate and drain voltages that the running ring's tails
+average at VTUNE 0.8 V, measures its drain resistance at 1 kHz and sets the hand value beside
+it, from r_id = r0 (1 + R_ts / r's) + R_ts with r's = 1 / (gm + gmb) (The MOSFET: Device
+Equations, the Norton drain circuit). The hand value takes the bias and the threshold from the
+operating point and no small-signal parameter from the simulator. gm is the square law's 2 I /
+(Vgs - Vth), gmb follows from the body factor of the kit's nfet_01v8 card, r0 = (V_A + V_DS) /
+I_D with V_A = 12.58 V per µm of channel from the early bench, and R_ts is the resistor's sheet
+value at the corner over its squares.
 
-Every EN rise gets the whole start-up sequence, also after a low pulse of a few nanoseconds,
-because both boost timers are emptied within 1 ns of EN falling. BIAS_OK stays low while EN is
-low and until VBN is within 90 % of its settled value, so the vco_ready logic can release its
-reset on it. At ff_hot VBN undershoots its settled value by about 8 % after the boost, and the
-ring's swing at the floor needs up to 37.7 ns to settle within 90 % of its final value, against
-6 to 16 ns at the other corners. The ring runs throughout.
+==================== ======= ======= ======= ======= =======
+Corner               tt      ss_cold ss_hot  ff_cold ff_hot
+==================== ======= ======= ======= ======= =======
+Tail current (µA)    87.5    93.3    73.8    107.9   83.5
+Tail Vds (V)         0.94    0.60    0.77    1.10    1.27
+Hand r_id (kΩ)       323.0   358.8   344.8   302.1   299.6
+AC r_id (kΩ)         388.9   292.6   413.4   329.5   436.5
+Error (%)            16.9    22.6    16.6    8.3     **31.4**
+I·r_id (V)           34.0    27.3    30.5    35.5    36.5
+==================== ======= ======= ======= ======= =======
+
+These are ``signoff sim signoff/ring_vco.toml rid --corner CORNER`` runs of the present bench on
+2026-12-25, build/h5_rid_tt and build/h5_rid_ss_cold, and for the other three corners
+build/h5_head/build/h5_rid_CORNER, run in an export of the same revision. The hand value misses
+the 25 % of tail_resistance at ff_hot, and the row stands in ``signoff/pending``. There the tail
+runs at 0.15 V of overdrive, and the square law's 2 I / Vov gives 723 µS against the kit's
+983 µS, while r0 from the Early voltage gives 165 kΩ against 214 kΩ. At ss_cold the two errors
+part the other way (1184 against 1325 µS, 140 against 107 kΩ) and the hand value lies above the
+measurement. The CI run of 2026-12-25 gave 0.14 % at worst, with a hand value built from the
+simulator's own gm, gmb and gds.
 
 Crossings of the ranges
 -----------------------
@@ -164,36 +369,201 @@ The floor column is the settled swing at VTUNE 0 and 0.2 V against 2 (VDD - VBP)
 the worst case of the start bench, PM is the replica loop's phase margin and duty is CKOUT's
 duty cycle at 480 MHz.
 
+Mismatch
+--------
+
+Mismatch rows run fixed-seed samples at tt unless the row names another corner. In the CI run
+of 2026-12-25:
+
+- Static pushing over 5 samples at tt spread from 2.21 to 2.57 %/V.
+- CKOUT's duty cycle at 480 MHz over 10 samples spread from 47.4 to 50.6 % at tt and from 46.7
+  to 51.7 % at ff_hot, where the ring's swing is smallest.
+
+The same five samples at the other corners, in a ``signoff sim`` run of the circuit of the CI
+run (build/m5), gave these spreads of static pushing:
+
+- ss_cold 3.34 to 6.09 %/V, where the nominal figure is not met either.
+- ff_cold 2.67 to 3.09 %/V, so one sample misses 3 %/V at a corner whose nominal figure is met.
+- ss_hot 2.43 to 2.79 %/V and ff_hot 2.58 to 2.66 %/V.
+
+The run at ss_cold with vco_ready in place (build/h5_push_ss_cold) gave 3.34 to 6.09 %/V as
+well.
+
+Plots
+-----
+
+``make datasheet`` makes every plot below except the layout plot. It runs the benches with
+``signoff sim``, one run a bench and corner, and draws them with the ``benches/plot_*.py``
+scripts. It is not part of CI. The plots shown here were drawn from ``signoff sim`` runs on
+2026-12-25, and each caption names its runs. Apart from the pushing plot, they ran with
+vco_ready in place.
+
+.. figure:: tuning_model.png
+
+   CKOUT frequency against VTUNE at each corner's own supply on the extracted core (curve bench,
+   build/h5_curve_CORNER), with the model's frequency at the same tuning voltages (model bench,
+   build/h5_model_CORNER), at the five corners. The grey band is 400 to 480 MHz.
+
+The lower panel is the model's error against the curve bench at each point. The
+model_agreement row judges it at tt only.
+
+.. figure:: pushing.png
+
+   Frequency at 1.62, 1.80 and 1.98 V against its value at 1.80 V, with VTUNE held where the
+   ring runs at 440 MHz at the corner's own supply (push bench, build/m5, a ``signoff sim`` run
+   of the circuit of the CI run). The dotted lines are slopes of ±3 %/V.
+
+The low-supply slope is the larger one at every corner. ss_cold moves 4.17 %/V between 1.62
+and 1.80 V and 1.75 %/V above, and the other corners lie between 1.86 and 2.82 %/V. The runs at
+tt and ss_cold with vco_ready in place (build/h5_push_tt, build/h5_push_ss_cold) gave the same
+frequencies within 0.001 %.
+
+.. figure:: startup.png
+
+   Start-up at tt with VTUNE at 0.2 V from both initial states: stage 4's differential output,
+   VBN and VBP, EN and bias_ok (start bench, build/h5_start_tt, records start_0.2_down.txt and
+   start_0.2_inverted.txt).
+
+Both cases reach full swing 8.7 ns after EN and settle into the same mode, 46.3° between
+stages. The boost carries VBN above its settled level for about 10 ns, so the swing overshoots
+before VBN and VBP settle, 25 and 28 ns after EN. bias_ok rises at the end of the boost, with
+VBN already above 90 % of its settled value.
+
+.. figure:: step.png
+
+   VDD stepped up by 100 mV with 0.2 ns edges and back at tt, VTUNE held at 440 MHz, and the
+   error of every ring period against the settled period at the supply in force (step bench,
+   build/h5_step_tt). The dotted lines are 3 %/V of the step.
+
+The worst period is 3.50 % short 0.47 ns after the step up and 3.30 % long 1.19 ns after the
+step down, 35.0 %/V of the step against the 3 %/V of the pushing_dynamic row. The error falls
+below 0.3 % within about 9 ns of each edge. The cause has not been split on the drawn core.
+
+.. figure:: vco_core_layout.png
+
+   vco_core as drawn by ``make layout`` (doc/layout.rst).
+
+We have no plot of phase noise against offset. The pnoise bench prints its delay-cell and bias
+terms at 1 MHz only.
+
+Power-down
+----------
+
+EN low pulls VBN to VSS, stops the transconductor and the floor reference, pulls VBP to VDD and
+CKOUT low, drops bias_ok and so READY, and the kick holds stage 1 in a defined unbalanced state.
+The off bench holds EN low from the start with VTUNE at 0.8 V and averages the IP's supply
+current over the last 100 ns of a 300 ns record. It meters the V-to-I, core, OTA and buffer on a
+copy of their top level beside the whole circuit. vco_ready counts in the whole figure only.
+
+========= =========== ============ ========== ========= ============ ===============
+Corner    Whole (µA)  V-to-I (µA)  Core (µA)  OTA (µA)  Buffer (µA)  s1p - s1n (mV)
+========= =========== ============ ========== ========= ============ ===============
+tt        0.334       0.005        0.326      < 0.001   0.003        214
+ss_cold   0.039       < 0.001      0.039      < 0.001   < 0.001      223
+ss_hot    0.223       0.021        0.196      < 0.001   0.006        184
+ff_cold   0.498       < 0.001      0.496      < 0.001   < 0.001      231
+ff_hot    2.484       0.986        0.907      < 0.001   0.590        105
+========= =========== ============ ========== ========= ============ ===============
+
+These figures come from ``signoff sim signoff/ring_vco.toml off --corner CORNER`` on
+2026-12-25 (build/h5_off_CORNER). The metered blocks add up to within 0.05 % of the whole at
+every corner, and the current moved by less than 0.001 % between the two halves of the averaging
+window. Below ff_hot the core draws nearly all of it, through the kick that holds s1n 0.18 to
+0.23 V below s1p. At ff_hot, where the lvt threshold is lowest, the V-to-I and the buffer leak
+about 1.0 and 0.6 µA as well, and the whole comes to 2.5 µA, above the 1 µA that the design
+aimed at. The specification sets no power-down limit. In every case VBN sat below 0.1 mV, VBP
+at VDD, and CKOUT and READY below 0.1 mV.
+
+Behaviour at bad inputs
+-----------------------
+
+The whole bench also runs the circuit with VTUNE at 0 V and at VDD, outside the 0.2 to 1.4 V
+of lock but within reach of a PLL in acquisition. At 0 V the ring runs on its floor current. At
+VDD the cascode of the transconductor bounds the tail current and the ring keeps running. CKOUT clocks
+the kit divide-by-2 at a ratio of 2.00 at both rails and every corner, and with VTUNE at VDD
+it runs at 553.3 (ss_hot) to 959 MHz (ff_cold), above the band (CI run of 2026-12-25).
+
+The start bench covers the rest:
+
+- EN low pulses of 2, 5 and 10 ns with the ring running. Both boost timers are emptied within
+  1 ns of EN falling, so every EN rise gets the whole start-up. At tt the ring was back at full
+  swing 6.2, 7.0 and 7.8 ns after EN returned (build/h5_start_tt). bias_ok and READY fall with
+  EN, and READY rises again only after its 34 edges.
+- VDD and EN rising together over 10 ns from 0 V. bias_ok is held low until the boost timer has
+  run, so vco_ready stays in reset while the supply comes up. At tt the ring reached full swing
+  10.4 ns after VDD reached 95 % of its final value (build/h5_start_tt).
+- EN rising with VTUNE at 0 V, 0.2 V and 1.4 V, from power-down and from every stage inverted.
+
+Every one of these cases counts in startup_time, bias_ok_early and ready_reset at every
+corner.
+
+Views of the IP
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - View
+     - File
+     - Contents and use
+   * - Transistor netlists
+     - cells/\*.spice
+     - One block a file, hand-written, with junction areas on every device. The reference for
+       every simulation and for LVS.
+   * - Layout
+     - layout/vco_core.tcl
+     - The Magic script that draws vco_core from the kit's device generators into build/layout.
+       The other blocks are not drawn yet.
+   * - Logic
+     - rtl/vco_ready.sv
+     - vco_ready in SystemVerilog, taken through the stock OpenROAD flow (flow/) and run in the
+       transistor benches through d_cosim (cells/vco_ready.spice, cells/vco_ready_cosim.sv).
+   * - Behavioural Verilog
+     - model/ring_vco.v
+     - ring_vco for system simulation. CKOUT follows the tt tuning curve of the extracted core,
+       held flat beyond both rails, bias_ok rises a fixed time after EN (STARTUP_NS, 40 ns by
+       default), and vco_ready is the RTL itself. It has no supply, corner or noise dependence.
+   * - Python model
+     - model/ring_vco.py
+     - f(VTUNE), K_VCO, supply pushing and the phase-noise estimate, fitted at one corner to
+       block simulations at that corner (benches/model.py, benches/pnoise.py).
+
 Changes from the original form
 ------------------------------
 
-The replica-biased symmetric-load ring was first built on longer channels and a higher supply,
-where regular-threshold loads and a plain tail device leave enough headroom. At 1.62 V several
-parts had to change:
+The replica-biased symmetric-load ring was first built on longer channels and a higher supply.
+There the loads' gate voltage was the control voltage and the replica loop set the tail bias,
+and regular-threshold loads and a plain tail device left enough headroom. At 1.62 V and on the
+1.8 V devices of this process several parts had to change.
 
 - The loads are lvt PMOS. The regular pfet_01v8 has a threshold near 1.08 V at ss_cold, which
-  leaves the pair and the tail no room at 1.62 V.
-- The pairs sit in isolated p-wells tied to their common source. This removes their body
-  effect, which returns about 0.1 V of headroom, and their drain junctions see OUT - CS, which
-  does not follow VDD.
-- There is no room for a cascode above the tail, so the tail is degenerated with res_high_po
-  and sized from its Norton drain resistance. In this process a long tail did not pay, because
-  its drain capacitance on the common-source node, which follows VDD and moves at twice the
-  ring frequency, pushed the frequency more than its drain resistance held it. The tail is a
-  W/L = 32/1 µm device over about 1 kΩ, short enough to keep its drain out of triode at ss_cold
-  and 1.62 V with the drawn core's currents (doc/failures.rst).
-- The tuning current rides on a floor current referenced to an lvt PMOS threshold, so the
-  floor frequency stays between about 211 and 357 MHz over the five corners instead of moving
-  with the swing.
-- An enable boost charges VBN, the OTA is biased from the floor reference, and VBP is held at
-  the replica by a clamp for about twice the boost, so the ring reaches full swing within
-  38 ns of EN at every corner.
-
-Tail resistance
----------------
-
-The hand value uses the kit's gm, gmb and gds at the ring's own tail operating point and the
-resistor's value, in r_id = r0 (1 + R_ts / r's) + R_ts with r's = 1 / (gm + gmb) (The MOSFET:
-Device Equations, the Norton drain circuit). At tt, VTUNE 0.8 V, the tail carries 87.5 µA at
-Vds = 0.94 V with gm = 1110 µS, gmb = 247 µS and gds = 5.97 µS, and R_ts is about 0.97 kΩ. The
-hand value is 388.4 kΩ and the AC drain measurement 388.9 kΩ (``rid``, tt, in the CI run).
+  leaves the pair and the tail no room at 1.62 V. The lvt threshold spreads from 0.62 V at
+  ss_cold to 0.15 V at ff_hot (0.09 V at fs and 85 °C), and one tuning band must span it. At the
+  fast, hot end the floor leaves the loads only five to seven thermal voltages of VDD - VBP,
+  where the stage gain falls towards √2 and the first cut's ring stopped. The loads were
+  lengthened to 0.45 µm to raise their threshold, and the floor_swing row holds the swing at
+  the floor to at least 60 % of 2 (VDD - VBP) at every corner and crossing.
+- The pairs sit in isolated p-wells tied to their common source, inside one deep n-well. This
+  removes their body effect, which returns about 0.1 V of headroom to the tail, and their drain
+  junctions see OUT - CS, which does not follow VDD. A split run at tt put the pair's junction
+  term at 0.06 %/V of pushing (``make split``).
+- There is no room for a cascode above the tail at 1.62 V, so the tail is degenerated with
+  res_high_po and sized from its Norton drain resistance. In this process a long tail did not
+  pay, because its drain capacitance on the common-source node, which follows VDD and moves at
+  twice the ring frequency, pushed the frequency more than its drain resistance held it. The
+  first tail (64/4 µm) pushed 4.2 %/V at tt. The tail is now 32/1 µm over about 1 kΩ, short
+  enough to keep its drain out of triode at ss_cold and 1.62 V with the drawn core's currents.
+- VTUNE drives a V-to-I converter into the tails instead of setting the loads' gates. With the
+  lvt loads, VBP sits near 0.82 V at ss_cold but only about 0.25 V below VDD at ff_hot, above
+  the 1.4 V top of the tuning range, so no one range of a control voltage on the loads would
+  serve every corner. The V-to-I leaves VTUNE a gate load referred to VSS, and its cascode
+  bounds the current so that the ring keeps its headroom and runs above 480 MHz with VTUNE at
+  VDD.
+- A floor current keeps the ring running with VTUNE at 0 V. It is referenced to an lvt PMOS
+  threshold across a res_high_po resistor, so it follows the loads' threshold and with it the
+  swing, and the floor frequency stays between 211 (ss_hot) and 357 MHz (ff_cold) over the
+  five corners.
+- An enable boost charges VBN, which carries the gates of six tails, the OTA is biased from the
+  floor reference, and VBP is held at the replica by a clamp for about twice the boost, so the
+  ring reaches full swing within 38 ns of EN at every corner.
