@@ -10,13 +10,15 @@ xenn en1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 * FLOOR REFERENCE
 * The Vsg of xref, an lvt PMOS like the ring's loads, sits across rfl, so the floor follows
 * the loads' threshold and with it the swing. xfol's well is tied to its source, because
-* body effect would leave xnm no drain voltage at ss_cold.
-xrfl VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=112 ; 53 kOhm, about 11 uA at tt
-xref y x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; wider tracks the loads closer, but at 40 um the ff_hot floor fell to 17 uA, where the ring stops
-xfol nb y x x sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; low Vsg for headroom at ss_cold
-xnd nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnmc y nb ym VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; cascode, y follows VDD
-xnm ym nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* body effect would leave xnm no drain voltage at ss_cold. The reference carries the whole
+* floor current and xnd mirrors it 1:1, because every tail copies VBN's noise and a 4:1 floor
+* mirror let the reference set two thirds of it.
+xrfl VDD x VSS sky130_fd_pr__res_high_po w=0.69 l=13 ; 6.7 kOhm, about 70 uA at tt
+xref y x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 ; 5 um a finger; at twice this density the ff_hot floor fell to 17 uA, where the ring stops
+xfol nb y x x sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14 ; low Vsg for headroom at ss_cold
+xnd nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.2 l=1 nf=2 ad=2.349 as=4.698 pd=16.78 ps=33.56 ; as xfloor
+xnmc y nb ym VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 ; cascode, y follows VDD
+xnm ym nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.2 l=1 nf=2 ad=2.349 as=4.698 pd=16.78 ps=33.56
 
 * START-UP
 * su is pulled high while EN is low and for the first 12 ns after EN or VDD rises (rcd low),
@@ -37,32 +39,36 @@ xnbo NBO NBO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.5
 xpcn vcn pf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcnd vcn vcn vcm VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; replica of xcas
 xcnm vcm vcm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lifts sum to about 0.7 V
-xnpc pc nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 40 uA, so pc recovers fast after BOOST
-xpcs pcs enb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcd pc pc pcs VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.35 V across the mirror devices
+xnpc pc nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 80 uA, so pc recovers fast after BOOST
+xpcs pcs enb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpcd pc pc pcs VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 0.35 V across the mirror devices
 
 * TRANSCONDUCTOR AND FLOOR SUM
 * xgm sits in its own p-well tied to ts. Its drain and the floor's share one cascode, whose
 * gate leaves xgm just saturated at VTUNE 1.4 V, ss_cold, and bounds the current above.
-xgm sum VTUNE ts ts sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrgm ts VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.6 ; 6.3 kOhm recentres tt after the floor and load changes
-xflc sum nb flm VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; wide, so that xfloor keeps 0.12 V of drain
-xfloor flm nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.1 l=1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 ; about 37 uA at tt, 26 uA at ff_hot; the longer loads need it for swing at the floor
-xcas pin vcn sum VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xgm sum VTUNE ts ts sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xrgm ts VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.6 ; two of 6.2 kOhm, as for the centre of the band at tt
+xrgm2 ts VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.6
+xflc sum nb flm VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; wide, so that xfloor keeps 0.12 V of drain
+xfloor flm nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.2 l=1 nf=2 ad=2.349 as=4.698 pd=16.78 ps=33.56 ; about 63 uA at tt; the longer loads need the floor for swing
+xcas pin vcn sum VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * PMOS MIRROR
-* 11:8 into the VBN diode, which is a copy of every stage's tail, so that the ring gets 1.375
+* 22:8 into two VBN diodes, each a copy of every stage's tail, so that the ring gets 1.375
 * times the V-to-I's current. The drawn core's wiring adds about 20 fF to every ring node, and
 * the ratio carries the whole tuning range up with it. Both sides are cascoded from pc at equal
-* current density, so that the bottom devices see equal drain voltages.
-xpa pa pin VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
-xpac pin pc pa VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xpb pb pin VDD VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=1 nf=22 ad=25.52 as=27.84 pd=182.38 ps=198.96
-xpbc VBN pc pb VDD sky130_fd_pr__pfet_01v8_lvt w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+* current density, so that the bottom devices see equal drain voltages. Every tail copies the
+* noise of VBN, so the V-to-I runs at twice the current that one diode would need: the output
+* devices' and diodes' noise falls by 3 dB against the tail current, and the input side's too.
+xpa pa pin VDD VDD sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
+xpac pin pc pa VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+xpb pb pin VDD VDD sky130_fd_pr__pfet_01v8_lvt w=352 l=1 nf=44 ad=51.04 as=53.36 pd=364.76 ps=381.34
+xpbc VBN pc pb VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=1 nf=22 ad=25.52 as=27.84 pd=182.38 ps=198.96
 xdiode VBN VBN VSS vco_tail
+xdiode2 VBN VBN VSS vco_tail
 
 * BOOST
-* While BOOST is high, a few hundred uA drawn from pin reach VBN through the 11:8 mirror, so
+* While BOOST is high, a few hundred uA drawn from pin reach VBN through the 22:8 mirror, so
 * the six tail gates charge in about 10 ns. At 1.6 kOhm VBN overshot to 1.6 V at ff_hot. The sink is
 * set by a resistor and not by the floor reference, which is still settling then. pc is held
 * at VSS so that the cascodes pass that current, also after a supply ramp with EN high. vcn

@@ -515,16 +515,30 @@ build/h1_model_tt). The plain slew law f = I / (8 C (VDD - VBP)) fits the core's
 0.54 % at tt and 3.3 % at ss_cold (scratch, build/h1_scratch/m_ss_cold), so no fitted exponent
 is needed.
 
-We then tried the V-to-I itself in scratch .noise runs of the bias deck at ff_hot, VTUNE at the
-440 MHz point (build/me/noise, schematic V-to-I, the kit's ff models at 85 °C):
+We then worked on the V-to-I itself, first in scratch .noise runs of the bias deck at ff_hot with
+VTUNE at the 440 MHz point (build/me/noise), then with ``pnoise`` at tt, ff_cold and ff_hot.
 
 1. The floor reference at four times its current (rfl a quarter as long, its devices four times
-   as wide) and xnd as wide as xfloor, so the floor mirror is 1:1. VBN's noise falls from 33.4
-   to 23.9 nV/√Hz, which puts the sum near -87.1 dBc/Hz, still short.
-2. With that floor and the gate of the mirror's output device xpb held by an ideal source, the
-   output side alone (xpb, its cascode and the VBN diode) leaves 15.0 nV/√Hz. Even a silent
-   input side would then give about -89.4 dBc/Hz at ff_hot.
+   as wide) and xnd as wide as xfloor, so the floor mirror is 1:1. VBN's noise at ff_hot fell
+   from 33.4 to 23.8 nV/√Hz, and the sum came to -89.36 (tt), -88.79 (ff_cold) and
+   -87.15 dBc/Hz (ff_hot) (build/me/pn1_CORNER). The floor fell 6 to 16 %, because the wide
+   xnd no longer shares the narrow device's threshold, and ``tune`` and ``start`` stayed met.
+2. With that floor, an ideal gate for the mirror's output device left 15.0 nV/√Hz from the
+   output side alone (xpb, its cascode and the VBN diode), 40 % of the rest, and the
+   transconductor with the mirror's input device held another third. No single part was
+   left to quieten.
+3. The whole V-to-I at twice its current: the reference again doubled, the transconductor,
+   floor, cascodes and input mirror twice as wide with two degeneration resistors in
+   parallel, and the mirror 22:8 into two VBN diodes, so that each diode and each tail keeps
+   its current. Every noise current then falls by 3 dB against the tail current. ``pnoise``
+   gave -91.22 (tt), -90.90 (ff_cold) and -88.86 dBc/Hz (ff_hot) (build/me/pn2_CORNER), and
+   ``tune`` met both ends at ss_cold, ss_hot, ff_cold and ff_hot (build/me/t2_CORNER). The
+   V-to-I draws about 0.35 mW more at tt.
 
-So the limit needs both a quieter floor and a quieter mirror output and diode, which means more
-degeneration in the V-to-I than its headroom at ss_cold allows today. The repair was not
-built, and phase_noise stands in ``signoff/pending``.
+The third form first missed startup_time at the crossing fs, 85 °C, 1.62 V with 51.35 ns in the
+supply-ramp case (``signoff sim signoff/crossings.toml start``, build/me/x2_fs_hot_1v62). After
+BOOST the cascode gate pc, now loading mirror devices twice as wide, recovered half as fast, so
+VBN stayed high for longer and the swing fell below its settled level on the way down. With
+pc's bias branch doubled (xnpc, xpcd and xpcs) the case starts in 13.85 ns there, and ff_hot,
+the slowest corner, in 29.78 ns against 38.1 ns before (build/me/x3_fs_hot_1v62,
+build/me/s3_ff_hot). This is the design.

@@ -3,7 +3,7 @@
 The V-to-I turns VTUNE into the tail current of every stage, and each node of the ring slews
 through the load swing with about half of it:
 
-    I_tail = 11/8 (I_floor + I_gm(VTUNE))
+    I_tail = 11/16 (I_floor + I_gm(VTUNE))
     f = I_tail / (8 C (VDD - VBP)),   VDD - VBP = |Vt| + sqrt(I_tail / beta)
 
 Phase noise is an estimate, not a simulation. ngspice has no periodic noise analysis and its
@@ -32,7 +32,7 @@ import numpy as np
 
 from ringvco.measure import MeasurementError
 
-RATIO = 11 / 8          # V-to-I mirror into the VBN diode
+RATIO = 11 / 16         # V-to-I mirror, 22:8 into two VBN diodes
 STAGES = 4
 BOLTZMANN = 1.380649e-23
 
@@ -103,7 +103,7 @@ class VtoI:
     sharpness: float
 
     def current(self, vtune):
-        """I_tail = 11/8 (I_floor + I_gm(VTUNE))."""
+        """I_tail = 11/16 (I_floor + I_gm(VTUNE))."""
         gm_part = bounded(transconductor_current(vtune, self.threshold, self.beta, self.resistance),
                           self.ceiling, self.sharpness)
         return RATIO * (self.floor + gm_part)

@@ -7,7 +7,7 @@ from benches.model import printed
 from model import ring_vco
 from ringvco.measure import MeasurementError
 
-V2I = ring_vco.VtoI(floor=37e-6, threshold=0.4, beta=6e-4, resistance=3.7e3, ceiling=90e-6, sharpness=4.0)
+V2I = ring_vco.VtoI(floor=74e-6, threshold=0.4, beta=1.2e-3, resistance=1.85e3, ceiling=180e-6, sharpness=4.0)
 CELL = ring_vco.Cell(capacitance=42e-15, threshold=0.35, beta=1.2e-3)
 
 
@@ -27,7 +27,7 @@ def test_ceiling_known():
 
 
 def test_floor_goes_through_the_mirror():
-    assert V2I.current(0.2) == pytest.approx(37e-6 * 11 / 8, rel=1e-9)
+    assert V2I.current(0.2) == pytest.approx(74e-6 * 11 / 16, rel=1e-9)
 
 
 def test_v2i_fit_recovers_a_synthetic_sweep():
