@@ -40,7 +40,7 @@ curves: build
 # the tuning curves come from the curves target's runs
 datasheet: curves
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-		for bench in model push off; do \
+		for bench in model push pnoise off; do \
 			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/datasheet/$$bench/$$corner -j 1 || exit 1; \
 		done; \
 	done
@@ -48,6 +48,7 @@ datasheet: curves
 	signoff sim $(CONFIG) step --corner tt --out build/datasheet/step -j 1
 	$(PYTHON) -m benches.plot_curves build/curves doc/tuning_model.png build/datasheet/model
 	$(PYTHON) -m benches.plot_push build/datasheet/push doc/pushing.png
+	$(PYTHON) -m benches.plot_pnoise build/datasheet/pnoise doc/pnoise.png
 	$(PYTHON) -m benches.plot_start build/datasheet/start/spec/start/tt doc/startup.png
 	$(PYTHON) -m benches.plot_step build/datasheet/step/spec/step/tt doc/step.png
 

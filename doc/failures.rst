@@ -542,3 +542,11 @@ VBN stayed high for longer and the swing fell below its settled level on the way
 pc's bias branch doubled (xnpc, xpcd and xpcs) the case starts in 13.85 ns there, and ff_hot,
 the slowest corner, in 29.78 ns against 38.1 ns before (build/me/x3_fs_hot_1v62,
 build/me/s3_ff_hot). This is the design.
+
+Second d_cosim model in one deck
+--------------------------------
+
+The off bench first metered a copy of ring_vco beside the whole circuit, vco_ready included.
+With two instances of the same Verilator library in one ngspice run, ngspice crashed. The copy
+now holds the four analog blocks only, and vco_ready's power-down current counts in the whole
+figure alone.
