@@ -28,8 +28,8 @@ an equal current source at VBP, over a source-degenerated tail. The pairs sit in
 p-wells tied to their own common source. A replica half-cell and a 5T OTA hold VBP so that the
 low level of the swing equals VBP, which keeps each load's current-voltage curve symmetric.
 vco_v2i turns VTUNE into the tail current of every stage through a degenerated transconductor,
-adds it to a floor current referenced to an lvt PMOS threshold and mirrors the sum 11:8 into a
-diode copy of the tail, which makes VBN. A two-phase differential-to-CMOS buffer taps stage 4
+adds it to a floor current referenced to an lvt PMOS threshold and mirrors the sum 22:8 into two
+diode copies of the tail, which make VBN. A two-phase differential-to-CMOS buffer taps stage 4
 and drives CKOUT. vco_ready counts CKOUT once the bias is up and raises READY. EN reaches
 every block.
 
@@ -54,8 +54,9 @@ every block.
      - 5T OTA biased from the floor reference, and the clamp that holds VBP at REP during
        start-up
    * - vco_v2i
-     - floor reference with start-up, transconductor, cascoded 11:8 PMOS mirror, VBN diode,
-       enable boost and its timers, the bias detector (bias_ok) and the power-down switches
+     - floor reference with start-up and a 1:1 floor mirror, transconductor, cascoded 22:8
+       PMOS mirror, two VBN diodes, enable boost and its timers, the bias detector (bias_ok) and
+       the power-down switches
    * - vco_buffer
      - two converters and a cross-coupled pair, rail-to-rail CKOUT, off while EN is low
    * - vco_ready
@@ -64,7 +65,7 @@ every block.
 Every node of the ring slews through the load swing with about half the tail current. The
 swing grows with the current, so the frequency rises a little less than in proportion to it::
 
-    I_tail = 11/8 (I_floor + I_gm(VTUNE)),   f = I_tail / (8 C (VDD - VBP)),
+    I_tail = 11/16 (I_floor + I_gm(VTUNE)),   f = I_tail / (8 C (VDD - VBP)),
     VDD - VBP = |Vt| + sqrt(I_tail / beta)
 
 C is the capacitance of one ring node, and ``|Vt|`` and beta belong to the loads. I_gm is zero
