@@ -12,7 +12,9 @@ xiok BIAS_OK VSS VSS VDD VDD ok_b sky130_fd_sc_hd__buf_1
 aadc [ck_b en_b ok_b] [ck_d en_d ok_d] vco_ready_adc
 .model vco_ready_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 alogic [ck_d en_d ok_d] [ready_d] null vco_ready_rtl
-.model vco_ready_rtl d_cosim simulation="$ROOT/build/logic/vco_ready_cosim.so"
+* delay: d_cosim holds each output change 1 ns by default, longer than a CKOUT period at
+* 925 MHz. The RTL has no delay of its own; the kit buffers carry the input and output delays.
+.model vco_ready_rtl d_cosim simulation="$ROOT/build/logic/vco_ready_cosim.so" delay=1p
 adac [ready_d] [ready_a] vco_ready_dac
 .model vco_ready_dac dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f
 

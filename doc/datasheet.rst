@@ -71,9 +71,12 @@ swing grows with the current, so the frequency rises a little less than in propo
 C is the capacitance of one ring node, and ``|Vt|`` and beta belong to the loads. I_gm is zero
 below the transconductor's threshold, near 0.45 V at tt, where the floor alone sets the
 frequency. At the top a cascode on the transconductor's drain bounds I_gm, which keeps the
-ring's headroom with VTUNE at VDD. The curve is therefore bent. K_VCO near each corner's
-440 MHz point lies between about 460 MHz/V (ss_cold and ss_hot) and 700 MHz/V (ff_hot), taken
-over the 0.2 V steps of the curve bench, and the PLL's loop must allow for that range.
+ring's headroom with VTUNE at VDD. The curve is therefore bent. K_VCO at each corner's
+440 MHz point lies between about 350 MHz/V (ss_hot) and 700 MHz/V (ff_hot), taken over the
+0.2 V step of the curve bench that holds 440 MHz (build/curves/CORNER, 2026-12-25), and the
+PLL's loop must allow for that range. Below about 0.45 V at tt the floor alone sets the
+frequency and K_VCO falls towards zero. Interpolated along the same curves, the band of 400 to
+480 MHz lies between about 0.64 V (ff_cold) and 1.17 V (ss_hot) at the five corners.
 model/ring_vco.py fits this law at each corner to block simulations made at that corner.
 
 Ports
@@ -110,10 +113,15 @@ Ports
    * - READY
      - digital out
      - rail to rail
-     - Rises on exactly the 34th CKOUT rising edge after EN and bias_ok are both high (2 edges
-       through the reset synchroniser, then 32 counted), once CKOUT has run 32 cycles with the
-       bias up. Falls at once, without a clock, when EN or bias_ok falls, and is low after
-       power-up with EN already high. The receiver must synchronise it to its own clock.
+     - Rises on the 34th CKOUT rising edge that vco_ready sees after EN and bias_ok are both
+       high (2 edges through the reset synchroniser, then 32 counted). Falls at once, without
+       a clock, when EN or bias_ok falls, and is low after power-up with EN already high. The
+       whole bench counts CKOUT edges from bias_ok's own crossing of VDD/2 and gives 34 at
+       every corner but ff_cold with VTUNE at VDD, where CKOUT runs at 925 MHz. There the
+       first edge came 0.24 ns after bias_ok crossed VDD/2, while bias_ok took 0.45 ns from 10
+       to 90 % and still had vco_ready's input buffer to pass, so the bench counts one edge
+       that the logic did not see, and READY rose 34 ps after the 35th edge that the bench
+       counted. The receiver must synchronise READY to its own clock.
 
 VBN, VBP, REP and bias_ok are internal test nets.
 
@@ -121,14 +129,12 @@ Results
 -------
 
 The figures below come from the CI run on a clean clone on 2026-12-25 (``signoff run
-signoff/ring_vco.toml``). vco_core was simulated from its extracted layout (capacitance only)
-and the V-to-I, OTA and buffer from their schematics with junction areas and estimated wire
-loads, which the View column calls "extracted". Each figure spans the five corners (tt, ss_cold,
-ss_hot, ff_cold, ff_hot) unless the row names fewer, with the corners at its ends. That run
-predates vco_ready and the READY port. The rows that its benches add, and those of the model and
-the phase-noise estimate, are marked "to be filled from the CI run" with the bench that fills
-them. Rows marked "project" are the project's own rows in ``signoff/ring_vco.toml``, the others
-are the specification's.
+signoff/ring_vco.toml``, the last run of ``.ci/run`` before this revision was committed).
+vco_core was simulated from its extracted layout (capacitance only) and the V-to-I, OTA and
+buffer from their schematics with junction areas and estimated wire loads, which the View
+column calls "extracted". Each figure spans the five corners (tt, ss_cold, ss_hot, ff_cold,
+ff_hot) unless the row names fewer, with the corners at its ends. Rows marked "project" are the
+project's own rows in ``signoff/ring_vco.toml``, the others are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -141,22 +147,22 @@ are the specification's.
      - Bench
    * - frequency_low
      - f(0.2 V) ≤ 400 MHz
-     - 211 (ss_hot) to 356.7 MHz (ff_cold)
+     - 188.6 (ss_hot) to 319.3 MHz (ff_cold)
      - extracted
      - tune
    * - frequency_high
      - f(1.4 V) ≥ 480 MHz
-     - 538.5 (ss_hot) to 909 MHz (ff_cold)
+     - 519.1 (ss_hot) to 877.5 MHz (ff_cold)
      - extracted
      - tune
    * - frequency_top (project)
      - CKOUT at VTUNE = VDD ≥ 480 MHz
-     - 553.3 (ss_hot) to 959 MHz (ff_cold)
+     - 533.6 (ss_hot) to 925.4 MHz (ff_cold)
      - extracted
      - whole
    * - function_typical
      - 400 to 480 MHz at VTUNE 0.8 V, tt
-     - 425.7 MHz
+     - 402.3 MHz, 0.6 % above the lower limit. The ring runs at 440 MHz with VTUNE at 0.864 V.
      - extracted
      - whole
    * - function_corners
@@ -166,32 +172,32 @@ are the specification's.
      - whole
    * - pushing
      - ≤ 3 %/V at 440 MHz, 1.62 to 1.98 V
-     - **4.17 %/V at ss_cold, not met**, and 2.36 (tt) to 2.82 %/V at the other corners
+     - **3.67 %/V at ss_cold, not met**, and 2.34 (tt) to 2.97 %/V (ss_hot) at the other corners
      - extracted
      - push
    * - pushing_mismatch
      - ≤ 3 %/V, 5 samples at tt
-     - 2.21 to 2.57 %/V
+     - 2.29 to 2.67 %/V
      - extracted
      - push
    * - pushing_stretch
      - ≤ 1 %/V, stretch
-     - 2.36 to 4.17 %/V, missed at every corner
+     - 2.34 to 3.67 %/V, missed at every corner
      - extracted
      - push
    * - pushing_dynamic (project)
      - ≤ 3 %/V, worst period within 30 ns of a 100 mV step
-     - **30.3 (ss_hot) to 53.0 %/V (ss_cold), not met**
+     - **29.5 (ss_hot) to 56.1 %/V (ss_cold), not met**
      - extracted
      - step
    * - loop_phase_margin
      - ≥ 55° at VTUNE 0.2, 0.8 and 1.4 V
-     - 78.2° (ss_cold) to 80.0° (ss_hot)
+     - 76.8° (ss_cold) to 80.6° (ss_hot)
      - extracted
      - loop
    * - startup_time
      - ≤ 50 ns, both initial states
-     - 6.3 (ff_cold) to 37.7 ns (ff_hot)
+     - 9.3 (ff_cold) to 29.8 ns (ff_hot)
      - extracted
      - start
    * - startup_mode
@@ -201,7 +207,7 @@ are the specification's.
      - start
    * - floor_swing (project)
      - ≥ 0.6 of 2 (VDD - VBP) at VTUNE 0 and 0.2 V
-     - 0.735 (ff_hot) to 0.822 (ss_hot)
+     - 0.734 (ff_hot) to 0.824 (ss_hot)
      - extracted
      - start
    * - bias_ok_early (project)
@@ -211,99 +217,106 @@ are the specification's.
      - start
    * - ready_reset (project)
      - 0 ns of READY high once bias_ok has been low for 1 ns
-     - see start (to be filled from the CI run)
+     - 0 ns at every corner
      - extracted, logic in d_cosim
      - start
    * - ready_after_enable (project)
      - 33 to 35 CKOUT edges from bias_ok to READY
-     - see whole (to be filled from the CI run)
+     - 34 at every corner, and 35 at ff_cold with VTUNE at VDD (see READY under Ports)
      - extracted, logic in d_cosim
      - whole
    * - duty_cycle
      - 45 to 55 % at 480 MHz
-     - 49.0 (ss_cold) to 49.9 %
+     - 48.9 (ss_cold) to 49.9 % (ff_hot)
      - extracted
      - duty
    * - duty_cycle_mismatch
      - 45 to 55 %, 10 samples at tt
-     - 47.4 to 50.6 %
+     - 47.5 to 51.3 %
      - extracted
      - duty
    * - duty_cycle_mismatch_ff_hot (project)
      - 45 to 55 %, 10 samples at ff_hot
-     - 46.7 to 51.7 %
+     - 46.3 to 51.7 %
      - extracted
      - duty
    * - phase_noise
      - ≤ -88 dBc/Hz at 1 MHz from 440 MHz
-     - see pnoise (to be filled from the CI run)
-     - model, an estimate from .noise of one delay cell
+     - -93.6 (ss_cold) to -88.9 dBc/Hz (ff_hot), an estimate ("Phase noise" below)
+     - model, from .noise of one delay cell and of the bias
      - pnoise
    * - power
      - ≤ 4 mW at 440 MHz, tt, buffer included
-     - 1.93 mW without vco_ready. With it, see power (to be filled from the CI run).
+     - 2.51 mW, vco_ready included
      - extracted
      - power
    * - tail_resistance
      - hand r_id within 25 % of simulation
-     - see rid (to be filled from the CI run). ``signoff sim`` runs of the present bench gave
-       8.3 (ff_cold) to **31.4 % (ff_hot), not met** ("Tail resistance" below)
+     - 6.3 (ff_cold) to **30.8 % (ff_hot), not met** ("Tail resistance" below)
      - schematic tail at the extracted ring's bias
      - rid
    * - model_agreement
      - model within 5 % of the transistors over VTUNE 0.2 to 1.4 V, tt
-     - see model (to be filled from the CI run)
+     - 0.89 %, at VTUNE 1.2 V
      - model against extracted
      - model
    * - logic_bench
      - 0 failed checks
-     - see logic (to be filled from the CI run)
+     - 0 of 1105 checks failed
      - RTL in Icarus
      - logic
    * - logic_reset
      - 0 outputs unknown after reset
-     - see logic (to be filled from the CI run)
+     - 0 of 66 samples unknown
      - RTL in Icarus
      - logic
    * - flow_violations
      - 0 routing and antenna violations
-     - see flow (to be filled from the CI run)
+     - 0 routing, 0 antenna
      - routed vco_ready
      - flow
    * - flow_setup_slack
      - ≥ 0 ns at the slow and fast corners, 5 % derate
-     - see flow (to be filled from the CI run)
+     - +0.200 ns (slow, 1.648 ns period) and +0.628 ns (fast, 1.043 ns)
      - routed vco_ready
      - flow
    * - flow_hold_slack
      - ≥ 0 ns at the slow and fast corners, 5 % derate
-     - see flow (to be filled from the CI run)
+     - +0.658 ns (slow) and +0.199 ns (fast)
      - routed vco_ready
      - flow
    * - ready_gate_level (project)
      - 0 failed checks on the routed netlist
-     - see flow (to be filled from the CI run)
+     - 0 of 1105 checks failed
      - gate level, zero delay
      - flow
    * - ready_gate_reset (project)
      - 0 outputs unknown after reset on the routed netlist
-     - see flow (to be filled from the CI run)
+     - 0
      - gate level
      - flow
 
-Static pushing at ss_cold and pushing through fast supply steps are not met and stand in
-``signoff/pending``. With its present hand value, tail_resistance misses at ff_hot (see "Tail
-resistance"). At ss_cold and 1.62 V the drawn ring needs about 140 µA a stage for 440 MHz, and
-the common-source dip then leaves the tails too little drain voltage. Through a supply step the
-core's own first cycle, in which the pairs recharge their common-source nodes, already moves the
-period by 2.4 to 4.1 %/V with ideal bias. doc/failures.rst gives the attempts on both. The flow
-times vco_ready at the core's highest CKOUT for each process, 606.8 MHz (ss_cold) for the slow
-corner and 959.0 MHz (ff_cold) for the fast one.
+Static pushing at ss_cold, pushing through fast supply steps and the hand r_id at ff_hot are not
+met and stand in ``signoff/pending``. At ss_cold and 1.62 V the drawn ring needs about 140 µA a
+stage for 440 MHz, and the common-source dip then leaves the tails too little drain voltage.
+Through a supply step the core's own first cycle, in which the pairs recharge their
+common-source nodes, already moves the period by 2.4 to 4.1 %/V with ideal bias.
+doc/failures.rst gives the attempts on both, and "Tail resistance" below the hand analysis.
 
-Power at 440 MHz and tt in the same CI run, before vco_ready, was shared as 0.45 mW in the
-V-to-I and floor, 0.82 mW in the ring and replica, 0.02 mW in the OTA and 0.64 mW in the buffer.
-The drawn core (DRC, LVS, its own swing row and a planted layout fault) is judged in
-``signoff/vco_core.toml``, whose results are in doc/layout.rst.
+VTUNE 0.8 V gives 402.3 MHz at tt, so the PLL locks 440 MHz at 0.864 V there, and at 0.71 (ff)
+to 1.05 V (ss) at the other corners (pnoise bench, which searches the 440 MHz point at each
+corner). Every corner's 440 MHz lies inside 0.2 to 1.4 V with about 0.35 V to spare.
+
+The flow times vco_ready at 606.8 MHz (ss_100C_1v60) for the slow corner and 959.0 MHz
+(ff_n40C_1v95) for the fast one. These were the core's highest CKOUT at ss_cold and ff_cold
+before the V-to-I ran at twice its current. The present circuit tops out at 578.4 and
+925.4 MHz, so the timing holds 4.9 and 3.6 % above the fastest clock that the core can give.
+
+Power at 440 MHz and tt is shared as 1.03 mW in the V-to-I and floor, 0.82 mW in the ring and
+replica, 0.01 mW in the OTA, 0.65 mW in the buffer and 0.004 mW in vco_ready (power bench). The
+V-to-I runs at twice the current that the tails need, so that its noise falls 3 dB against the
+tail current ("Phase noise" below). The drawn core (DRC, LVS, its own swing row and a planted
+layout fault) is judged in ``signoff/vco_core.toml``, whose results are in doc/layout.rst.
 
 Tail resistance
 ~~~~~~~~~~~~~~~
@@ -320,50 +333,89 @@ value at the corner over its squares.
 ==================== ======= ======= ======= ======= =======
 Corner               tt      ss_cold ss_hot  ff_cold ff_hot
 ==================== ======= ======= ======= ======= =======
-Tail current (µA)    87.5    93.3    73.8    107.9   83.5
-Tail Vds (V)         0.94    0.60    0.77    1.10    1.27
-Hand r_id (kΩ)       323.0   358.8   344.8   302.1   299.6
-AC r_id (kΩ)         388.9   292.6   413.4   329.5   436.5
-Error (%)            16.9    22.6    16.6    8.3     **31.4**
-I·r_id (V)           34.0    27.3    30.5    35.5    36.5
+Tail current (µA)    81.7    81.8    68.9    99.8    81.0
+Tail Vds (V)         0.95    0.61    0.77    1.11    1.27
+Overdrive (V)        0.125   0.098   0.143   0.106   0.150
+Hand r_id (kΩ)       339.1   392.6   362.1   318.9   306.4
+AC r_id (kΩ)         402.7   320.2   432.1   340.1   442.8
+Error (%)            15.8    22.6    16.2    6.3     **30.8**
+I·r_id (V)           32.9    26.2    29.8    34.0    35.9
 ==================== ======= ======= ======= ======= =======
 
-These are ``signoff sim signoff/ring_vco.toml rid --corner CORNER`` runs of the present bench on
-2026-12-25, build/h5_rid_tt and build/h5_rid_ss_cold, and for the other three corners
-build/h5_head/build/h5_rid_CORNER, run in an export of the same revision. The hand value misses
-the 25 % of tail_resistance at ff_hot, and the row stands in ``signoff/pending``. There the tail
-runs at 0.15 V of overdrive, and the square law's 2 I / Vov gives 723 µS against the kit's
-983 µS, while r0 from the Early voltage gives 165 kΩ against 214 kΩ. At ss_cold the two errors
-part the other way (1184 against 1325 µS, 140 against 107 kΩ) and the hand value lies above the
-measurement. The CI run of 2026-12-25 gave 0.14 % at worst, with a hand value built from the
-simulator's own gm, gmb and gds.
+These come from the rid bench in the CI run of 2026-12-25. The hand value misses the 25 % of
+tail_resistance at ff_hot, and the row stands in ``signoff/pending``. There the tail runs at
+0.15 V of overdrive, and the square law's 2 I / Vov gives 708 µS against the kit's 964 µS, while
+r0 from the Early voltage gives 170 kΩ against 220 kΩ. At ss_cold the two errors part the other
+way (1100 against 1220 µS, 160 against 123 kΩ) and the hand value lies above the measurement.
+The CI run before the hand value was rebuilt gave 0.14 % at worst, with a hand value built from
+the simulator's own gm, gmb and gds.
+
+Phase noise
+~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so phase_noise is an estimate built by
+model/ring_vco.py from two .noise runs at fixed operating points, each at the corner's own
+440 MHz point (pnoise bench):
+
+- Delay cell. One vco_delay, loaded like stage 2 of the extracted core and held at the
+  crossing point of the running ring, gives its rms differential output noise from 1 MHz up.
+  Over the slope of the ring's crossing this is the jitter of one transition, eight transitions
+  a period add in power, and white period jitter that accumulates gives L(Δf) = f0³ σ_T² / Δf².
+- Bias. VBN drives every tail, so its noise moves all eight tails together. The noise density
+  of VBN at 1 MHz from .noise of the V-to-I and floor, through the tails' Gm and the ring's
+  measured df/dI_tail, gives S_f, and L(Δf) = S_f / (2 Δf²).
+
+The two add in power. The bench also checks that a lone res_high_po makes its 4kTR in .noise
+(ratio 1.000 at every corner), so the poly resistors' noise is counted.
+
+========== ========== ============= ============= ========== ===========
+Corner     I_tail     VBN noise     Delay cell    Bias       Sum
+           (µA)       (nV/√Hz)      (dBc/Hz)      (dBc/Hz)   (dBc/Hz)
+========== ========== ============= ============= ========== ===========
+tt         90.8       15.8          -94.91        -93.64     -91.22
+ss_cold    119.7      14.9          -97.78        -95.72     -93.62
+ss_hot     100.2      17.7          -94.70        -94.64     -91.66
+ff_cold    83.2       13.7          -95.64        -92.68     -90.90
+ff_hot     65.2       17.1          -92.08        -91.67     **-88.86**
+========== ========== ============= ============= ========== ===========
+
+These come from the pnoise bench in the CI run of 2026-12-25. The figure is met at every corner,
+with 0.86 dB to spare at ff_hot, where the tail current for 440 MHz is smallest. The bias term is
+as large as the delay cell's or larger at every corner. Scratch .noise runs before the present
+V-to-I put half of VBN's noise in the floor reference's diode. The V-to-I now runs at twice the
+current that the tails need, with a 22:8 mirror into two VBN diodes, so that each noise current
+falls 3 dB against the tail current (doc/failures.rst gives the three attempts). The estimate leaves out the noise of
+the replica loop on VBP and the buffer's jitter, and it assumes white noise at 1 MHz, where
+flicker noise was 10 to 20 % of VBN's density at tt in the runs that doc/failures.rst names.
+A PLL's noise budget should allow a few dB above these figures until silicon has been
+measured.
 
 Crossings of the ranges
 -----------------------
 
 The four blocks' shortest benches were run at fourteen crossings of the specification's ranges
-(``signoff sim`` of a scratch configuration with these corners, build/x2, on the extracted
-core). Every row was met at every crossing. The four crossings marked with an asterisk stopped
-the first cut's ring or had the least margin since, and ``signoff/crossings.toml`` holds them
-in CI.
+(``signoff sim`` of a scratch copy of ``signoff/ring_vco.toml`` with these corners added, one run
+a bench and crossing, build/x14, 2026-12-25, on the extracted core of this revision). Every row
+was met at every crossing. The four crossings marked with an asterisk stopped the first cut's
+ring or had the least margin since, and ``signoff/crossings.toml`` holds them in CI.
 
 =================================== ========= ========= ======== ======== ======= ======
 Crossing                            f(0.2 V)  f(1.4 V)  Floor    Start-up PM      Duty
 =================================== ========= ========= ======== ======== ======= ======
-ss, -40 °C, 1.98 V                    300 MHz   684 MHz     0.81   9.5 ns  79.2°  49.5 %
-ff, 85 °C, 1.62 V *                   236 MHz   682 MHz     0.73  38.0 ns  79.8°  49.9 %
-ss, -40 °C, 1.62 V, low R and C       340 MHz   710 MHz     0.82  14.2 ns  73.6°  49.0 %
-ss, 85 °C, 1.62 V, low R and C        279 MHz   660 MHz     0.82  33.6 ns  78.9°  49.8 %
-ff, 85 °C, 1.98 V, high R and C *     212 MHz   633 MHz     0.73  42.8 ns  80.0°  49.9 %
-ff, -40 °C, 1.98 V, high R and C      270 MHz   732 MHz     0.77  35.4 ns  79.5°  49.5 %
-sf, -40 °C, 1.62 V                    269 MHz   608 MHz     0.82  15.1 ns  77.1°  48.6 %
-sf, -40 °C, 1.98 V                    281 MHz   632 MHz     0.82   8.4 ns  79.5°  49.3 %
-sf, 85 °C, 1.62 V                     234 MHz   558 MHz     0.82  32.8 ns  79.6°  49.5 %
-sf, 85 °C, 1.98 V                     236 MHz   568 MHz     0.82   9.7 ns  79.4°  49.7 %
-fs, -40 °C, 1.62 V                    305 MHz   807 MHz     0.79  11.6 ns  78.8°  49.5 %
-fs, -40 °C, 1.98 V                    310 MHz   832 MHz     0.79   7.6 ns  78.6°  49.7 %
-fs, 85 °C, 1.62 V *                   223 MHz   690 MHz     0.70  13.2 ns  81.3°  50.1 %
-fs, 85 °C, 1.98 V *                   227 MHz   703 MHz     0.70  47.5 ns  81.1°  50.1 %
+ss, -40 °C, 1.98 V                    253 MHz   644 MHz     0.81  12.1 ns  80.0°  49.5 %
+ff, 85 °C, 1.62 V *                   223 MHz   671 MHz     0.73  12.7 ns  80.0°  49.8 %
+ss, -40 °C, 1.62 V, low R and C       289 MHz   682 MHz     0.82  17.8 ns  76.1°  48.9 %
+ss, 85 °C, 1.62 V, low R and C        251 MHz   638 MHz     0.82  31.6 ns  79.5°  49.8 %
+ff, 85 °C, 1.98 V, high R and C *     200 MHz   623 MHz     0.73  11.5 ns  80.2°  49.9 %
+ff, -40 °C, 1.98 V, high R and C      241 MHz   705 MHz     0.77  36.3 ns  79.9°  49.5 %
+sf, -40 °C, 1.62 V                    239 MHz   581 MHz     0.82  21.1 ns  77.3°  48.6 %
+sf, -40 °C, 1.98 V                    249 MHz   601 MHz     0.82  11.6 ns  79.9°  49.3 %
+sf, 85 °C, 1.62 V                     218 MHz   544 MHz     0.82  27.4 ns  79.9°  49.5 %
+sf, 85 °C, 1.98 V                     220 MHz   552 MHz     0.82  11.6 ns  79.7°  49.7 %
+fs, -40 °C, 1.62 V                    259 MHz   774 MHz     0.79  14.5 ns  79.2°  49.5 %
+fs, -40 °C, 1.98 V                    264 MHz   796 MHz     0.79  11.0 ns  79.0°  49.7 %
+fs, 85 °C, 1.62 V *                   204 MHz   674 MHz     0.69  13.8 ns  81.9°  50.1 %
+fs, 85 °C, 1.98 V *                   208 MHz   687 MHz     0.69  11.2 ns  81.7°  50.1 %
 =================================== ========= ========= ======== ======== ======= ======
 
 The floor column is the settled swing at VTUNE 0 and 0.2 V against 2 (VDD - VBP), start-up is
@@ -376,76 +428,76 @@ Mismatch
 Mismatch rows run fixed-seed samples at tt unless the row names another corner. In the CI run
 of 2026-12-25:
 
-- Static pushing over 5 samples at tt spread from 2.21 to 2.57 %/V.
-- CKOUT's duty cycle at 480 MHz over 10 samples spread from 47.4 to 50.6 % at tt and from 46.7
+- Static pushing over 5 samples at tt spread from 2.29 to 2.67 %/V.
+- CKOUT's duty cycle at 480 MHz over 10 samples spread from 47.5 to 51.3 % at tt and from 46.3
   to 51.7 % at ff_hot, where the ring's swing is smallest.
 
-The same five samples at the other corners, in a ``signoff sim`` run of the circuit of the CI
-run (build/m5), gave these spreads of static pushing:
+The same five samples at the other corners (``signoff sim signoff/ring_vco.toml push --corner
+CORNER --samples 5``, build/m6/CORNER, 2026-12-25) gave these spreads of static pushing:
 
-- ss_cold 3.34 to 6.09 %/V, where the nominal figure is not met either.
-- ff_cold 2.67 to 3.09 %/V, so one sample misses 3 %/V at a corner whose nominal figure is met.
-- ss_hot 2.43 to 2.79 %/V and ff_hot 2.58 to 2.66 %/V.
+- ss_cold 3.48 to 6.41 %/V, where the nominal figure is not met either.
+- ss_hot 2.77 to 3.44 %/V, with three samples above 3 %/V at a corner whose nominal figure
+  (2.97 %/V) is met.
+- ff_cold 2.72 to 3.09 %/V, with two samples above 3 %/V.
+- ff_hot 2.61 to 2.65 %/V.
 
-The run at ss_cold with vco_ready in place (build/h5_push_ss_cold) gave 3.34 to 6.09 %/V as
-well.
+The specification holds pushing_mismatch at tt only, where it is met, but a PLL that needs
+3 %/V over process, temperature and mismatch together does not get it from this revision.
 
 Plots
 -----
 
 ``make datasheet`` makes every plot below except the layout plot. It runs the benches with
 ``signoff sim``, one run a bench and corner, and draws them with the ``benches/plot_*.py``
-scripts. It is not part of CI. The plots shown here were drawn from ``signoff sim`` runs on
-2026-12-25, and each caption names its runs. Apart from the pushing plot, they ran with
-vco_ready in place.
+scripts. It is not part of CI. The plots shown here were drawn on 2026-12-25 from the runs that
+each caption names: ``signoff sim`` runs in build/curves and build/datasheet as ``make
+datasheet`` makes them, and for the start-up and the supply step the CI run's own folders.
 
 .. figure:: tuning_model.png
 
    CKOUT frequency against VTUNE at each corner's own supply on the extracted core (curve bench,
-   build/h5_curve_CORNER), with the model's frequency at the same tuning voltages (model bench,
-   build/h5_model_CORNER), at the five corners. The grey band is 400 to 480 MHz.
+   build/curves/CORNER), with the model's frequency at the same tuning voltages (model bench,
+   build/datasheet/model/CORNER), at the five corners. The grey band is 400 to 480 MHz.
 
 The lower panel is the model's error against the curve bench at each point. The
-model_agreement row judges it at tt only.
+model_agreement row judges it at tt only, where the worst is 0.89 % at VTUNE 1.2 V. At the other
+corners the worst errors are 1.17 % (ss_cold, 1.4 V), 1.57 % (ss_hot, 0.2 V), 0.43 % (ff_cold,
+0.4 V) and 2.63 % (ff_hot, 0.2 V), where the floor current of the fitted law is least exact.
 
 .. figure:: pushing.png
 
    Frequency at 1.62, 1.80 and 1.98 V against its value at 1.80 V, with VTUNE held where the
-   ring runs at 440 MHz at the corner's own supply (push bench, build/m5, a ``signoff sim`` run
-   of the circuit of the CI run). The dotted lines are slopes of ±3 %/V.
+   ring runs at 440 MHz at the corner's own supply (push bench, build/datasheet/push/CORNER).
+   The dotted lines are slopes of ±3 %/V.
 
-The low-supply slope is the larger one at every corner. ss_cold moves 4.17 %/V between 1.62
-and 1.80 V and 1.75 %/V above, and the other corners lie between 1.86 and 2.82 %/V. The runs at
-tt and ss_cold with vco_ready in place (build/h5_push_tt, build/h5_push_ss_cold) gave the same
-frequencies within 0.001 %.
+The low-supply slope is the larger one at every corner. ss_cold moves 3.67 %/V between 1.62
+and 1.80 V and 1.77 %/V above, and the other corners lie between 1.90 and 2.97 %/V. These are
+the figures of the CI run to the printed digits.
+
+.. figure:: pnoise.png
+
+   The phase-noise estimate at 1 MHz from 440 MHz at each corner: the delay cell's term, the
+   bias path's term and their power sum, against the -88 dBc/Hz of phase_noise (pnoise bench,
+   build/datasheet/pnoise/CORNER).
+
+The pnoise bench gives the estimate at 1 MHz only, so there is no plot against offset. Both
+terms fall as 1/Δf² in the model, 20 dB a decade.
 
 .. figure:: startup.png
 
-   Start-up at tt with VTUNE at 0.2 V from both initial states: stage 4's differential output,
-   VBN and VBP, EN and bias_ok (start bench, build/h5_start_tt, records start_0.2_down.txt and
-   start_0.2_inverted.txt).
+   @@START_CAPTION@@
 
-Both cases reach full swing 8.7 ns after EN and settle into the same mode, 46.3° between
-stages. The boost carries VBN above its settled level for about 10 ns, so the swing overshoots
-before VBN and VBP settle, 25 and 28 ns after EN. bias_ok rises at the end of the boost, with
-VBN already above 90 % of its settled value.
+@@START_TEXT@@
 
 .. figure:: step.png
 
-   VDD stepped up by 100 mV with 0.2 ns edges and back at tt, VTUNE held at 440 MHz, and the
-   error of every ring period against the settled period at the supply in force (step bench,
-   build/h5_step_tt). The dotted lines are 3 %/V of the step.
+   @@STEP_CAPTION@@
 
-The worst period is 3.50 % short 0.47 ns after the step up and 3.30 % long 1.19 ns after the
-step down, 35.0 %/V of the step against the 3 %/V of the pushing_dynamic row. The error falls
-below 0.3 % within about 9 ns of each edge. The cause has not been split on the drawn core.
+@@STEP_TEXT@@
 
 .. figure:: vco_core_layout.png
 
    vco_core as drawn by ``make layout`` (doc/layout.rst).
-
-We have no plot of phase noise against offset. The pnoise bench prints its delay-cell and bias
-terms at 1 MHz only.
 
 Power-down
 ----------
@@ -459,30 +511,32 @@ copy of their top level beside the whole circuit. vco_ready counts in the whole 
 ========= =========== ============ ========== ========= ============ ===============
 Corner    Whole (µA)  V-to-I (µA)  Core (µA)  OTA (µA)  Buffer (µA)  s1p - s1n (mV)
 ========= =========== ============ ========== ========= ============ ===============
-tt        0.334       0.005        0.326      < 0.001   0.003        214
+tt        0.353       0.025        0.326      < 0.001   0.003        214
 ss_cold   0.039       < 0.001      0.039      < 0.001   < 0.001      223
-ss_hot    0.223       0.021        0.196      < 0.001   0.006        184
-ff_cold   0.498       < 0.001      0.496      < 0.001   < 0.001      231
-ff_hot    2.484       0.986        0.907      < 0.001   0.590        105
+ss_hot    0.306       0.105        0.196      < 0.001   0.006        184
+ff_cold   0.498       0.001        0.496      < 0.001   < 0.001      231
+ff_hot    6.114       4.616        0.907      < 0.001   0.590        105
 ========= =========== ============ ========== ========= ============ ===============
 
-These figures come from ``signoff sim signoff/ring_vco.toml off --corner CORNER`` on
-2026-12-25 (build/h5_off_CORNER). The metered blocks add up to within 0.05 % of the whole at
-every corner, and the current moved by less than 0.001 % between the two halves of the averaging
-window. Below ff_hot the core draws nearly all of it, through the kick that holds s1n 0.18 to
-0.23 V below s1p. At ff_hot, where the lvt threshold is lowest, the V-to-I and the buffer leak
-about 1.0 and 0.6 µA as well, and the whole comes to 2.5 µA, above the 1 µA that the design
-aimed at. The specification sets no power-down limit. In every case VBN sat below 0.1 mV, VBP
-at VDD, and CKOUT and READY below 0.1 mV.
+These figures come from ``signoff sim signoff/ring_vco.toml off --corner CORNER --samples 0`` on
+2026-12-25 (build/datasheet/off/CORNER, as ``make datasheet`` runs it). The metered blocks add
+up to within 0.05 % of the whole at every corner, and the current moved by less than 0.001 %
+between the two halves of the averaging window. Below ff_hot the core draws nearly all of it,
+through the kick that holds s1n 0.18 to 0.23 V below s1p. At ff_hot, where the lvt threshold is
+lowest, the V-to-I leaks 4.6 µA and the buffer 0.6 µA, and the whole comes to 6.1 µA, above the
+1 µA that the design aimed at. The V-to-I's share grew with its devices, which are twice as wide
+since it runs at twice its current. The specification sets no power-down limit. In every case
+VBN sat below 0.15 mV, VBP at VDD, and CKOUT and READY below 0.1 mV.
 
 Behaviour at bad inputs
 -----------------------
 
 The whole bench also runs the circuit with VTUNE at 0 V and at VDD, outside the 0.2 to 1.4 V
 of lock but within reach of a PLL in acquisition. At 0 V the ring runs on its floor current. At
-VDD the cascode of the transconductor bounds the tail current and the ring keeps running. CKOUT clocks
-the kit divide-by-2 at a ratio of 2.00 at both rails and every corner, and with VTUNE at VDD
-it runs at 553.3 (ss_hot) to 959 MHz (ff_cold), above the band (CI run of 2026-12-25).
+VDD the cascode of the transconductor bounds the tail current and the ring keeps running.
+CKOUT clocks the kit divide-by-2 at a ratio of 2.00 at both rails and every corner, and with
+VTUNE at VDD it runs at 533.6 (ss_hot) to 925.4 MHz (ff_cold), above the band (CI run of
+2026-12-25).
 
 The start bench covers the rest:
 
@@ -563,8 +617,8 @@ and regular-threshold loads and a plain tail device left enough headroom. At 1.6
   VDD.
 - A floor current keeps the ring running with VTUNE at 0 V. It is referenced to an lvt PMOS
   threshold across a res_high_po resistor, so it follows the loads' threshold and with it the
-  swing, and the floor frequency stays between 211 (ss_hot) and 357 MHz (ff_cold) over the
-  five corners.
+  swing, and the frequency at VTUNE 0.2 V stays between 188.6 (ss_hot) and 319.3 MHz (ff_cold)
+  over the five corners.
 - An enable boost charges VBN, which carries the gates of six tails, the OTA is biased from the
   floor reference, and VBP is held at the replica by a clamp for about twice the boost, so the
-  ring reaches full swing within 38 ns of EN at every corner.
+  ring reaches full swing within 30 ns of EN at every corner.

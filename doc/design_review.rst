@@ -4,11 +4,12 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan. They worked concrete cases through it (headroom, range, stability
 and start-up at the worst corner, the logic's sequences, CPU time) and reported only faults they
-could show. A second reading of the plan added two more cases (R1 and R2). A review of the first cut's
-netlists and waveforms, and of its drawn core, added R3 to R9, and a review of the model, the
-logic and the hand analysis added R10 to R14. Every fix below is
-in the architecture. The last column names the bench, test or run that covers the case; "open"
-means that the part it needs is not built yet and the case stands in ``signoff/pending``.
+could show. A second reading of the plan added two more cases (R1 and R2). A review of the first
+cut's netlists and waveforms, and of its drawn core, added R3 to R9, a review of the model, the
+logic and the hand analysis added R10 to R14, and a reading of the first CI run of the whole
+added R15 and R16. Every fix below is in the design or its benches. The last column names the
+bench, test or run that covers the case; "open" means that the part it needs is not built yet
+and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +21,7 @@ means that the part it needs is not built yet and the case stands in ``signoff/p
      - Fix
      - Covered by
    * - DR1
-     - With the true law f ≈ I/(8C(|Vt| + Vov)) a design centred at tt misses 480 MHz at
+     - With the true law ``f ≈ I/(8C(|Vt| + Vov))`` a design centred at tt misses 480 MHz at
        ss_cold and runs above 400 MHz at ff_hot with a constant floor current.
      - serious
      - ss_cold binds frequency_high and ff_hot binds frequency_low. The floor current is
@@ -81,7 +82,9 @@ means that the part it needs is not built yet and the case stands in ``signoff/p
      - ``logic`` (logic_bench: EN high from time zero, EN falling as CKOUT stops, CKOUT that
        stops and restarts; logic_reset in Icarus), ``start`` (project row ready_reset, the
        supply ramp with EN high and the EN pulses included) and ``whole`` (project row
-       ready_after_enable)
+       ready_after_enable). In the CI run of 2026-12-25 logic_bench failed 0 of 1105 checks,
+       logic_reset found 0 unknown outputs in 66 samples, and ready_reset gave 0 ns at every
+       corner (closed).
    * - DR9
      - The logic cannot close a 1.0 ns period at the slow corner.
      - serious
@@ -90,7 +93,10 @@ means that the part it needs is not built yet and the case stands in ``signoff/p
      - ``flow`` (flow_setup_slack and flow_hold_slack at 606.8 MHz on ss_100C_1v60 and
        959.0 MHz on ff_n40C_1v95 with a 5 % derate, each corner timed alone; project rows
        ready_gate_level and ready_gate_reset run the routed netlist through the same Icarus
-       benches without delays)
+       benches without delays). In the CI run of 2026-12-25 the routed block had 0
+       violations, setup slack +0.200 ns (slow) and +0.628 ns (fast), hold slack +0.658 ns
+       (slow) and +0.199 ns (fast), and its gate netlist failed 0 of 1105 checks (closed). The
+       present core tops out at 578.4 and 925.4 MHz, below the two clocks.
    * - DR10
      - Power allocations add up to 2.6 mW against a 2.5 mW target.
      - minor
@@ -172,7 +178,8 @@ means that the part it needs is not built yet and the case stands in ``signoff/p
        that current leaves the tails too little drain voltage.
      - serious
      - The V-to-I feeds VBN 11:8, the tail is 32/1 µm over about 1 kΩ, and the boost resistor
-       is 2.6 kΩ. Static pushing at ss_cold stays at 4.17 %/V.
+       is 2.6 kΩ. Static pushing at ss_cold is 3.67 %/V in the CI run of 2026-12-25 (4.17 %/V
+       before the V-to-I ran at twice its current).
      - ``tune``, ``push`` and ``whole`` on the extracted core; pushing pending at ss_cold
 
    * - R10
@@ -181,7 +188,7 @@ means that the part it needs is not built yet and the case stands in ``signoff/p
      - serious
      - The hand value now uses the bias current and the overdrive for gm, the kit card's body
        factor for gmb, a measured Early voltage per µm for r0 and the sheet value for R_ts. It
-       misses 25 % at ff_hot (31.4 %), and the row is pending.
+       misses 25 % at ff_hot (30.8 % in the CI run of 2026-12-25), and the row is pending.
      - ``rid`` at every corner, beside ``early`` for the Early voltage
    * - R11
      - An Icarus image in d_cosim runs once a process, so every transient after a reset lost
@@ -194,15 +201,16 @@ means that the part it needs is not built yet and the case stands in ``signoff/p
        four-state simulator counts every CKOUT edge twice.
      - serious
      - The bridge switches at one level, VDD/2.
-     - ``whole`` (ready_after_enable counts 34 edges at tt)
+     - ``whole`` (ready_after_enable, every corner)
    * - R13
      - All tails share VBN, so the V-to-I's noise moves every stage together, and the plan had
        no budget for it.
      - serious
      - The phase-noise estimate carries the bias path as its own term beside the delay cell's.
-       The floor reference's diode, through the 4:1 floor mirror, sets two thirds of VBN's
-       noise. phase_noise is unmet at tt, ff_cold and ff_hot and pending.
-     - ``pnoise`` at every corner
+       The V-to-I runs at twice the tails' current, with a 22:8 mirror into two VBN diodes, so
+       that its noise currents fall 3 dB against the tail current.
+     - ``pnoise`` at every corner: -93.62 (ss_cold) to -88.86 dBc/Hz (ff_hot) in the CI run of
+       2026-12-25, met at every corner
    * - R14
      - A generated clock on the divider's own output stops the flow's clock-tree builder, and a
        counter on CKOUT with a clock enable misses setup at the slow corner.
@@ -211,12 +219,28 @@ means that the part it needs is not built yet and the case stands in ``signoff/p
        define it. The divider is held high until the synchroniser releases, so the removal
        check on the counter's reset is cut with a stated reason.
      - ``flow``
+   * - R15
+     - d_cosim holds every output change for 1 ns unless its delay is set, so READY reached
+       the pin more than a CKOUT period late at 925 MHz, and the whole bench counted 35 edges
+       at ff_cold with VTUNE at VDD.
+     - minor
+     - The d_cosim model sets delay=1p. The kit buffers around it carry the input and output
+       delays.
+     - ``whole`` at ff_cold (build/w_ff_cold in a copy of the CI clone: 34 edges in both
+       cases); ready_after_enable in CI at every corner
+   * - R16
+     - CI on a clean clone took 1856 s on 8 cores, over its 30 minutes. The start bench
+       stepped at 10 ps, and its planted fault runs it again at five corners on two cores.
+     - minor
+     - The start bench steps at 20 ps, with the same figures at tt and ff_cold.
+     - CI prints each bench's time; the CI run of this revision is timed in its log
 
 Recorded runs
 -------------
 
-These runs are not part of CI. They were made with ``signoff sim`` on 2026-12-25, the first
-three on the first cut's schematic and the rest on the extracted core of this revision.
+These runs are not part of CI unless the entry says so. They were made with ``signoff sim``
+on 2026-12-25, the first three on the first cut's schematic and the rest on the extracted core,
+of an earlier revision where the entry says so.
 
 - DR1, ``cell`` at each corner: d ln f / d ln I_tail between 30 and 65 µA is 0.79 (tt),
   0.85 (ss_cold), 0.79 (ss_hot), 0.80 (ff_cold) and 0.68 (ff_hot). The plan assumed about 0.9.
@@ -230,9 +254,13 @@ three on the first cut's schematic and the rest on the extracted core of this re
   against transistors (a resistor corner opposite to the devices' corner) were not run.
 - R3 and R4, crossings: on the first cut the ring stopped at fs, 85 °C, 1.98 V and at ff, 85 °C
   with high passives. With the repairs, ``start``, ``tune``, ``loop`` and ``duty`` at fourteen
-  crossings on the extracted core met every row (build/x2; the table is in the datasheet).
+  crossings on the extracted core of this revision met every row (build/x14; the table is in
+  the datasheet). The start-up was slowest at ff, -40 °C, 1.98 V with high passives (36.3 ns)
+  and the floor swing least at fs, 85 °C (0.69).
 - R8, a bias that never comes up: with the floor reference's start-up device removed
-  (tests/faults/no_startup_device.patch, on a copy), ``start`` at tt gave 107.4 ns and
-  bias_ok_early 11.2 ns, so the bias_ok row also sees a bias that never comes up.
+  (tests/faults/no_startup_device.patch, on a copy), ``start`` at tt of an earlier revision
+  gave 107.4 ns and bias_ok_early 11.2 ns, so the bias_ok row also sees a bias that never
+  comes up. In the CI run of 2026-12-25 the same fault gave startup_time 99.5 to 104.5 ns at
+  the five corners.
 - R9, pushing at ss_cold: scratch runs on the extracted netlist with the tail's length and
   resistor varied, listed in doc/failures.rst.

@@ -177,7 +177,7 @@ ff_hot with high passives, 37 scratch runs):
 2. A current-source half longer than the diode half (0.7 against 0.35 µm): ratio 0.26.
 3. Every load at 12/0.45 µm, the floor device 25 % wider and the transconductor's resistor at
    6.3 kΩ: ratio 0.65 to 0.80 at all seven corners, f(0.2 V) at most 346 MHz, f(1.4 V) at least
-   537 MHz. The longer loads raise |Vt| and with it the overdrive at the floor. ss_cold pushing
+   537 MHz. The longer loads raise ``|Vt|`` and with it the overdrive at the floor. ss_cold pushing
    rose from 1.2 to 11.4 %/V, and start-up took 55 to 68 ns at fs_hot and at ff_hot with high
    passives.
 
@@ -550,3 +550,26 @@ The off bench first metered a copy of ring_vco beside the whole circuit, vco_rea
 With two instances of the same Verilator library in one ngspice run, ngspice crashed. The copy
 now holds the four analog blocks only, and vco_ready's power-down current counts in the whole
 figure alone.
+
+CI over 30 minutes
+------------------
+
+The CI run on a clean clone of 2026-12-25 with vco_ready, the model and the phase-noise bench in
+place took 1856 s on 8 cores, over the 30 minutes that CI may take. The start bench was the
+longest of the simulations: ten transients of 100 to 150 ns a corner, each at a 10 ps print
+step, which ngspice also takes as its largest time step, so 285 s a run at tt. Its planted
+fault (no_startup_device) runs it again at the five corners on two cores, 602 s. With a 20 ps
+step, over 50 points a period in the fastest case, ``start`` gave the same figures at tt and
+ff_cold to the printed digits in 150 and 187 s (``signoff sim signoff/ring_vco.toml start``,
+build/s_tt and build/s_ff_cold in a copy of the CI clone).
+
+READY a CKOUT period late in the whole circuit
+----------------------------------------------
+
+In the CI run of 2026-12-25 ready_after_enable counted 35 CKOUT edges at ff_cold with VTUNE at
+VDD, and 34 everywhere else. READY crossed VDD/2 1.11 ns after the edge that raised it, in the
+mid-band case as well, and at 925 MHz that is longer than a period, so the next edge came first.
+The d_cosim model in cells/vco_ready.spice had no delay set and held every output change for
+its default 1 ns. With delay=1p the whole bench at ff_cold gave 34 edges in both cases and READY
+1.00 ns earlier, with every frequency unchanged (``signoff sim signoff/ring_vco.toml whole``,
+build/w_ff_cold in a copy of the CI clone).

@@ -1,8 +1,10 @@
 # CLOCKS
-# Highest CKOUT frequency of the whole circuit, VTUNE at VDD (whole bench, CI run of 2026-12-25):
-# 606.8 MHz at ss_cold (553.3 at ss_hot) for the slow corner, 959.0 MHz at ff_cold (806.9 at
-# ff_hot) for the fast one. The flow repairs both corners against the slow period, and the flow
-# bench sets timing_corner to judge each corner alone at its own period.
+# Highest CKOUT frequency of the whole circuit, VTUNE at VDD (whole bench): 606.8 MHz at ss_cold
+# for the slow corner and 959.0 MHz at ff_cold for the fast one, from the CI run of 2026-12-25
+# before the V-to-I ran at twice its current. The present circuit tops out at 578.4 MHz (ss_cold)
+# and 925.4 MHz (ff_cold) in its own CI run, so both periods keep 4.9 and 3.6 % in hand. The flow
+# repairs both corners against the slow period, and the flow bench sets timing_corner to judge
+# each corner alone at its own period.
 if {![info exists ::timing_corner]} {
     set ::timing_corner slow
 }

@@ -35,9 +35,9 @@ junction areas and estimated wire loads. vco_ready (`rtl/vco_ready.sv`) raises R
 has run 32 cycles with the bias up. It is checked in Icarus, taken through the kit's stock
 OpenROAD flow, and run inside the whole circuit as a Verilator model through ngspice's
 d_cosim. The Python model (`model/ring_vco.py`) takes its parameters from block simulations at
-each corner and gives the phase-noise estimate. Static pushing at ss_cold, pushing through
-fast supply steps, the phase-noise estimate at three corners and the hand r_id at ff_hot are
-not met. `signoff/pending` lists every unmet row.
+each corner and gives the phase-noise estimate, which meets its limit at every corner. Static
+pushing at ss_cold, pushing through fast supply steps and the hand r_id at ff_hot are not met.
+`signoff/pending` lists every unmet row, and `doc/datasheet.rst` gives every figure.
 
 ## Results
 
@@ -47,33 +47,45 @@ fixed-seed samples at tt unless the row names another corner.
 
 | Row | Limit | Worst result | Corner |
 |---|---|---|---|
-| function_typical | 400 to 480 MHz at VTUNE 0.8 V | 425.7 MHz | tt |
+| function_typical | 400 to 480 MHz at VTUNE 0.8 V | 402.3 MHz (440 MHz at 0.864 V) | tt |
 | function_corners | divide ratio 1.99 to 2.01 | 2.00 | every corner |
-| frequency_low | f(0.2 V) ≤ 400 MHz | 356.7 MHz | ff_cold |
-| frequency_high | f(1.4 V) ≥ 480 MHz | 538.5 MHz | ss_hot |
-| frequency_top (own row) | CKOUT at VTUNE = VDD ≥ 480 MHz | 553.3 MHz | ss_hot |
-| pushing | ≤ 3 %/V | **4.17 %/V, not met** (2.36 to 2.82 %/V elsewhere) | ss_cold |
-| pushing_mismatch | ≤ 3 %/V | 2.21 to 2.57 %/V over 5 samples | tt |
-| pushing_stretch | ≤ 1 %/V | 2.36 to 4.17 %/V, missed | every corner |
-| pushing_dynamic (own row) | ≤ 3 %/V | **30.3 to 53.0 %/V, not met** | ss_cold |
-| loop_phase_margin | ≥ 55° | 78.2° | ss_cold |
-| startup_time | ≤ 50 ns | 37.7 ns (6.3 to 16.4 ns elsewhere) | ff_hot |
+| frequency_low | f(0.2 V) ≤ 400 MHz | 319.3 MHz | ff_cold |
+| frequency_high | f(1.4 V) ≥ 480 MHz | 519.1 MHz | ss_hot |
+| frequency_top (own row) | CKOUT at VTUNE = VDD ≥ 480 MHz | 533.6 MHz | ss_hot |
+| pushing | ≤ 3 %/V | **3.67 %/V, not met** (2.34 to 2.97 %/V elsewhere) | ss_cold |
+| pushing_mismatch | ≤ 3 %/V | 2.29 to 2.67 %/V over 5 samples | tt |
+| pushing_stretch | ≤ 1 %/V | 2.34 to 3.67 %/V, missed | every corner |
+| pushing_dynamic (own row) | ≤ 3 %/V | **29.5 to 56.1 %/V, not met** | ss_cold |
+| loop_phase_margin | ≥ 55° | 76.8° | ss_cold |
+| startup_time | ≤ 50 ns | @@STARTUP@@ | ff_hot |
 | startup_mode | 35° to 55° | 46.2° to 46.5° | every corner |
-| floor_swing (own row) | ≥ 0.6 of 2 (VDD - VBP) | 0.735 | ff_hot |
+| floor_swing (own row) | ≥ 0.6 of 2 (VDD - VBP) | 0.734 | ff_hot |
 | bias_ok_early (own row) | 0 ns | 0 ns | every corner |
-| duty_cycle | 45 to 55 % | 49.0 % | ss_cold |
-| duty_cycle_mismatch | 45 to 55 % | 47.4 to 50.6 % over 10 samples | tt |
-| duty_cycle_mismatch_ff_hot (own row) | 45 to 55 % | 46.7 to 51.7 % over 10 samples | ff_hot |
-| power | ≤ 4 mW at 440 MHz | 1.93 mW | tt |
-| tail_resistance | hand r_id within 25 % | 0.14 % | ff_cold |
-| phase_noise, model_agreement, logic and flow rows | | not built yet | |
+| ready_reset (own row) | 0 ns of READY high after bias_ok low | 0 ns | every corner |
+| ready_after_enable (own row) | 33 to 35 CKOUT edges | @@READY@@ | every corner |
+| duty_cycle | 45 to 55 % | 48.9 % | ss_cold |
+| duty_cycle_mismatch | 45 to 55 % | 47.5 to 51.3 % over 10 samples | tt |
+| duty_cycle_mismatch_ff_hot (own row) | 45 to 55 % | 46.3 to 51.7 % over 10 samples | ff_hot |
+| phase_noise | ≤ -88 dBc/Hz at 1 MHz from 440 MHz | -88.86 dBc/Hz (estimate) | ff_hot |
+| power | ≤ 4 mW at 440 MHz | 2.51 mW | tt |
+| tail_resistance | hand r_id within 25 % | **30.8 %, not met** (6.3 to 22.6 % elsewhere) | ff_hot |
+| model_agreement | ≤ 5 % over VTUNE 0.2 to 1.4 V | 0.89 % | tt |
+| logic_bench, logic_reset | 0 failed checks, 0 unknown outputs | 0 and 0 | RTL |
+| flow_violations | 0 | 0 | routed |
+| flow_setup_slack | ≥ 0 ns | +0.200 ns | slow |
+| flow_hold_slack | ≥ 0 ns | +0.199 ns | fast |
+| ready_gate_level, ready_gate_reset (own rows) | 0 failed checks, 0 unknown outputs | 0 and 0 | routed netlist |
 
-The same CI run holds four crossings of the ranges in `signoff/crossings.toml` (floor swing 0.70
-to 0.73, start-up 13.2 to 47.5 ns, all met) and the drawn core in `signoff/vco_core.toml` (DRC,
-LVS, the core's own swing row and a planted layout fault, all passed). The drawn core's wiring,
-about 22 fF a ring node, needs about 1.4 times the tail current that the schematic needed, and
-at ss_cold and 1.62 V that leaves the tails too little drain voltage. doc/failures.rst gives the
-attempts made on pushing, dynamic pushing and the start-up margin.
+The same CI run holds four crossings of the ranges in `signoff/crossings.toml` (floor swing and
+start-up, all met) and the drawn core in `signoff/vco_core.toml` (DRC, LVS, the core's own swing
+row and a planted layout fault, all passed). Planted faults in `tests/faults` are each caught
+by the check they name in the configurations: a missing start-up device (startup_time), OUTP
+and OUTN loaded as for a route ten times too long (model_agreement), an unsynchronised reset
+release in vco_ready (logic_bench) and the replica's p-well wired to VSS in the drawn core
+(LVS). The drawn core's wiring, about 22 fF a
+ring node, needs about 1.4 times the tail current that the schematic needed, and at ss_cold
+and 1.62 V that leaves the tails too little drain voltage. doc/failures.rst gives the attempts
+made on pushing, dynamic pushing, the start-up margin, the phase noise and the hand r_id.
 
 ![Tuning curves](doc/tuning.png)
 
@@ -95,6 +107,7 @@ signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 | `make signoff` | every row at every corner, as CI runs it |
 | `make split` | the pushing split with and without the pair's drain junctions |
 | `make curves` | the tuning curves at the five corners, drawn into doc/tuning.png |
+| `make datasheet` | the datasheet's plots and its power-down table, one run a bench and corner (not part of CI) |
 | `make layout` | vco_core from `layout/vco_core.tcl` into build/layout |
 | `make logic` | vco_ready as a Verilator model for d_cosim into build/logic |
 | `make build` | both of the above, which every bench needs |
