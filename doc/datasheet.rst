@@ -71,12 +71,12 @@ swing grows with the current, so the frequency rises a little less than in propo
 C is the capacitance of one ring node, and ``|Vt|`` and beta belong to the loads. I_gm is zero
 below the transconductor's threshold, near 0.45 V at tt, where the floor alone sets the
 frequency. At the top a cascode on the transconductor's drain bounds I_gm, which keeps the
-ring's headroom with VTUNE at VDD. The curve is therefore bent. K_VCO at each corner's
-440 MHz point lies between about 350 MHz/V (ss_hot) and 700 MHz/V (ff_hot), taken over the
-0.2 V step of the curve bench that holds 440 MHz (build/curves/CORNER, 2026-12-25), and the
-PLL's loop must allow for that range. Below about 0.45 V at tt the floor alone sets the
-frequency and K_VCO falls towards zero. Interpolated along the same curves, the band of 400 to
-480 MHz lies between about 0.64 V (ff_cold) and 1.17 V (ss_hot) at the five corners.
+ring's headroom with VTUNE at VDD. The curve is therefore bent, and on the floor K_VCO falls
+towards zero. K_VCO at each corner's 440 MHz point lies between about 350 MHz/V (ss_hot) and
+700 MHz/V (ff_hot), taken over the 0.2 V step of the curve bench that holds 440 MHz
+(build/curves/CORNER, 2026-12-25), and the PLL's loop must allow for that range. Interpolated
+along the same curves, the band of 400 to 480 MHz lies between about 0.64 V (ff_cold) and
+1.17 V (ss_hot) at the five corners.
 model/ring_vco.py fits this law at each corner to block simulations made at that corner.
 
 Ports

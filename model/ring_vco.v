@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
+// STARTUP_NS: EN high to bias_ok, which took 9 to 20 ns in the start bench (CI run of 2026-12-25)
 module ring_vco #(
-    parameter real STARTUP_NS = 40.0    // EN high to bias_ok, above the start bench's 6 to 38 ns
+    parameter real STARTUP_NS = 40.0
 ) (
     input  real VTUNE,
     input  wire EN,
@@ -14,15 +15,16 @@ module ring_vco #(
     reg phase = 1'b0;
 
     // TUNING LAW
-    // CKOUT against VTUNE at tt on the extracted core, from the curve and whole benches of the
-    // CI run of 2026-12-25, interpolated linearly and held flat beyond both rails.
+    // CKOUT against VTUNE at tt on the extracted core, from the curve bench (build/curves/tt)
+    // and the whole bench of the CI run of 2026-12-25 (0 V and VDD), interpolated linearly
+    // and held flat beyond both rails.
     function automatic real frequency_mhz(input real vtune);
         real volts [0:8];
         real mhz [0:8];
         integer i;
         begin
             volts = '{0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.8};
-            mhz = '{268.3, 268.3, 270.5, 320.3, 425.7, 540.1, 640.2, 687.4, 716.9};
+            mhz = '{241.5, 241.5, 243.7, 294.7, 402.3, 518.6, 618.4, 663.8, 692.4};
             frequency_mhz = vtune <= volts[0] ? mhz[0] : mhz[8];
             for (i = 0; i < 8; i = i + 1)
                 if (vtune > volts[i] && vtune <= volts[i + 1])

@@ -113,13 +113,13 @@ module ready_tb;
         expect_ready("READY after power-up with EN high");
 
         // tuning law of the model
-        check_period(425.7);
+        check_period(402.3);
         vtune = 1.8;
-        check_period(716.9);
+        check_period(692.4);
         vtune = 0.0;
-        check_period(268.3);
+        check_period(241.5);
         vtune = 0.5;
-        check_period(295.4);
+        check_period(269.2);
 
         // EN falls while CKOUT is high, so the clock stops at the same time
         vtune = 0.8;
