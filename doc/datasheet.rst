@@ -114,22 +114,18 @@ Ports
      - digital out
      - rail to rail
      - Rises on the 34th CKOUT rising edge that vco_ready sees after EN and bias_ok are both
-       high (2 edges through the reset synchroniser, then 32 counted). Falls at once, without
-       a clock, when EN or bias_ok falls, and is low after power-up with EN already high. The
-       whole bench counts CKOUT edges from bias_ok's own crossing of VDD/2 and gives 34 at
-       every corner but ff_cold with VTUNE at VDD, where CKOUT runs at 925 MHz. There the
-       first edge came 0.24 ns after bias_ok crossed VDD/2, while bias_ok took 0.45 ns from 10
-       to 90 % and still had vco_ready's input buffer to pass, so the bench counts one edge
-       that the logic did not see, and READY rose 34 ps after the 35th edge that the bench
-       counted. The receiver must synchronise READY to its own clock.
+       high (2 edges through the reset synchroniser, then 32 counted), once CKOUT has run 32
+       cycles with the bias up. Falls at once, without a clock, when EN or bias_ok falls, and
+       is low after power-up with EN already high. The receiver must synchronise it to its own
+       clock.
 
 VBN, VBP, REP and bias_ok are internal test nets.
 
 Results
 -------
 
-The figures below come from the CI run on a clean clone on 2026-12-25 (``signoff run
-signoff/ring_vco.toml``, the last run of ``.ci/run`` before this revision was committed).
+The figures below come from the last CI run on a clean clone on 2026-12-25 (``signoff run
+signoff/ring_vco.toml``). The revisions after it changed documents only.
 vco_core was simulated from its extracted layout (capacitance only) and the V-to-I, OTA and
 buffer from their schematics with junction areas and estimated wire loads, which the View
 column calls "extracted". Each figure spans the five corners (tt, ss_cold, ss_hot, ff_cold,
@@ -222,7 +218,7 @@ project's own rows in ``signoff/ring_vco.toml``, the others are the specificatio
      - start
    * - ready_after_enable (project)
      - 33 to 35 CKOUT edges from bias_ok to READY
-     - 34 at every corner, and 35 at ff_cold with VTUNE at VDD (see READY under Ports)
+     - 34 at every corner, with VTUNE at 0.8 V and at VDD
      - extracted, logic in d_cosim
      - whole
    * - duty_cycle
@@ -262,7 +258,7 @@ project's own rows in ``signoff/ring_vco.toml``, the others are the specificatio
      - model
    * - logic_bench
      - 0 failed checks
-     - 0 of 1105 checks failed
+     - 0 of 1097 checks failed
      - RTL in Icarus
      - logic
    * - logic_reset
@@ -287,7 +283,7 @@ project's own rows in ``signoff/ring_vco.toml``, the others are the specificatio
      - flow
    * - ready_gate_level (project)
      - 0 failed checks on the routed netlist
-     - 0 of 1105 checks failed
+     - 0 of 1097 checks failed
      - gate level, zero delay
      - flow
    * - ready_gate_reset (project)
@@ -485,15 +481,27 @@ terms fall as 1/Δf² in the model, 20 dB a decade.
 
 .. figure:: startup.png
 
-   @@START_CAPTION@@
+   Start-up at tt with VTUNE at 0.2 V from both initial states: stage 4's differential output,
+   VBN and VBP, EN and bias_ok (start bench of the CI run of 2026-12-25, records
+   start_0.2_down.txt and start_0.2_inverted.txt of build/signoff/ring_vco/spec/start/tt).
 
-@@START_TEXT@@
+The ring reaches full swing 12.9 ns after EN from power-down and 12.7 ns from every stage
+inverted, and both settle into the same mode, 46.4° between stages. The boost carries VBN above
+its settled level for a few ns, so the swing overshoots before VBN and VBP settle, 20.1 and
+27.7 to 27.9 ns after EN. bias_ok rises at the end of the boost, with VBN already above 90 % of
+its settled value.
 
 .. figure:: step.png
 
-   @@STEP_CAPTION@@
+   VDD stepped up by 100 mV with 0.2 ns edges and back at tt, VTUNE held at 440 MHz, and the
+   error of every ring period against the settled period at the supply in force (step bench of
+   the CI run of 2026-12-25, build/signoff/ring_vco/spec/step/tt). The dotted lines are 3 %/V of
+   the step.
 
-@@STEP_TEXT@@
+The worst period is 3.43 % short 0.46 ns after the step up and 3.26 % long 1.24 ns after the
+step down, 34.3 %/V of the step against the 3 %/V of the pushing_dynamic row. Every period that
+begins more than 5 ns after either edge is within 0.3 %. The cause has not been split on the
+drawn core.
 
 .. figure:: vco_core_layout.png
 
@@ -542,11 +550,11 @@ The start bench covers the rest:
 
 - EN low pulses of 2, 5 and 10 ns with the ring running. Both boost timers are emptied within
   1 ns of EN falling, so every EN rise gets the whole start-up. At tt the ring was back at full
-  swing 6.2, 7.0 and 7.8 ns after EN returned (build/h5_start_tt). bias_ok and READY fall with
-  EN, and READY rises again only after its 34 edges.
+  swing 5.9, 7.9 and 9.4 ns after EN returned (start bench of the CI run of 2026-12-25).
+  bias_ok and READY fall with EN, and READY rises again only after its 34 edges.
 - VDD and EN rising together over 10 ns from 0 V. bias_ok is held low until the boost timer has
   run, so vco_ready stays in reset while the supply comes up. At tt the ring reached full swing
-  10.4 ns after VDD reached 95 % of its final value (build/h5_start_tt).
+  11.2 ns after VDD reached 95 % of its final value (the same run).
 - EN rising with VTUNE at 0 V, 0.2 V and 1.4 V, from power-down and from every stage inverted.
 
 Every one of these cases counts in startup_time, bias_ok_early and ready_reset at every
@@ -619,6 +627,6 @@ and regular-threshold loads and a plain tail device left enough headroom. At 1.6
   threshold across a res_high_po resistor, so it follows the loads' threshold and with it the
   swing, and the frequency at VTUNE 0.2 V stays between 188.6 (ss_hot) and 319.3 MHz (ff_cold)
   over the five corners.
-- An enable boost charges VBN, which carries the gates of six tails, the OTA is biased from the
+- An enable boost charges VBN, which carries the gates of seven tails, the OTA is biased from the
   floor reference, and VBP is held at the replica by a clamp for about twice the boost, so the
   ring reaches full swing within 30 ns of EN at every corner.

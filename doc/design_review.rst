@@ -82,7 +82,7 @@ and the case stands in ``signoff/pending``.
      - ``logic`` (logic_bench: EN high from time zero, EN falling as CKOUT stops, CKOUT that
        stops and restarts; logic_reset in Icarus), ``start`` (project row ready_reset, the
        supply ramp with EN high and the EN pulses included) and ``whole`` (project row
-       ready_after_enable). In the CI run of 2026-12-25 logic_bench failed 0 of 1105 checks,
+       ready_after_enable). In the CI run of 2026-12-25 logic_bench failed 0 of 1097 checks,
        logic_reset found 0 unknown outputs in 66 samples, and ready_reset gave 0 ns at every
        corner (closed).
    * - DR9
@@ -95,7 +95,7 @@ and the case stands in ``signoff/pending``.
        ready_gate_level and ready_gate_reset run the routed netlist through the same Icarus
        benches without delays). In the CI run of 2026-12-25 the routed block had 0
        violations, setup slack +0.200 ns (slow) and +0.628 ns (fast), hold slack +0.658 ns
-       (slow) and +0.199 ns (fast), and its gate netlist failed 0 of 1105 checks (closed). The
+       (slow) and +0.199 ns (fast), and its gate netlist failed 0 of 1097 checks (closed). The
        present core tops out at 578.4 and 925.4 MHz, below the two clocks.
    * - DR10
      - Power allocations add up to 2.6 mW against a 2.5 mW target.
@@ -227,13 +227,14 @@ and the case stands in ``signoff/pending``.
      - The d_cosim model sets delay=1p. The kit buffers around it carry the input and output
        delays.
      - ``whole`` at ff_cold (build/w_ff_cold in a copy of the CI clone: 34 edges in both
-       cases); ready_after_enable in CI at every corner
+       cases). In the CI run after the change, ready_after_enable counted 34 edges at every
+       corner.
    * - R16
      - CI on a clean clone took 1856 s on 8 cores, over its 30 minutes. The start bench
        stepped at 10 ps, and its planted fault runs it again at five corners on two cores.
      - minor
      - The start bench steps at 20 ps, with the same figures at tt and ff_cold.
-     - CI prints each bench's time; the CI run of this revision is timed in its log
+     - CI prints each bench's time. The CI run on a clean clone after the change took 1439 s.
 
 Recorded runs
 -------------

@@ -561,7 +561,9 @@ step, which ngspice also takes as its largest time step, so 285 s a run at tt. I
 fault (no_startup_device) runs it again at the five corners on two cores, 602 s. With a 20 ps
 step, over 50 points a period in the fastest case, ``start`` gave the same figures at tt and
 ff_cold to the printed digits in 150 and 187 s (``signoff sim signoff/ring_vco.toml start``,
-build/s_tt and build/s_ff_cold in a copy of the CI clone).
+build/s_tt and build/s_ff_cold in a copy of the CI clone). The CI run on a clean clone after the
+change took 1439 s, of which the planted faults took 343 s, and every figure moved by less than
+0.1 % (startup_time at ff_hot 29.80 against 29.78 ns).
 
 READY a CKOUT period late in the whole circuit
 ----------------------------------------------

@@ -57,12 +57,12 @@ fixed-seed samples at tt unless the row names another corner.
 | pushing_stretch | ≤ 1 %/V | 2.34 to 3.67 %/V, missed | every corner |
 | pushing_dynamic (own row) | ≤ 3 %/V | **29.5 to 56.1 %/V, not met** | ss_cold |
 | loop_phase_margin | ≥ 55° | 76.8° | ss_cold |
-| startup_time | ≤ 50 ns | @@STARTUP@@ | ff_hot |
+| startup_time | ≤ 50 ns | 29.8 ns (9.3 to 18.0 ns elsewhere) | ff_hot |
 | startup_mode | 35° to 55° | 46.2° to 46.5° | every corner |
 | floor_swing (own row) | ≥ 0.6 of 2 (VDD - VBP) | 0.734 | ff_hot |
 | bias_ok_early (own row) | 0 ns | 0 ns | every corner |
 | ready_reset (own row) | 0 ns of READY high after bias_ok low | 0 ns | every corner |
-| ready_after_enable (own row) | 33 to 35 CKOUT edges | @@READY@@ | every corner |
+| ready_after_enable (own row) | 33 to 35 CKOUT edges | 34 | every corner |
 | duty_cycle | 45 to 55 % | 48.9 % | ss_cold |
 | duty_cycle_mismatch | 45 to 55 % | 47.5 to 51.3 % over 10 samples | tt |
 | duty_cycle_mismatch_ff_hot (own row) | 45 to 55 % | 46.3 to 51.7 % over 10 samples | ff_hot |
