@@ -76,8 +76,8 @@ fixed-seed samples at tt unless the row names another corner.
 | flow_hold_slack | ≥ 0 ns | +0.199 ns | fast |
 | ready_gate_level, ready_gate_reset (own rows) | 0 failed checks, 0 unknown outputs | 0 and 0 | routed netlist |
 
-The same CI run holds four crossings of the ranges in `signoff/crossings.toml` (floor swing and
-start-up, all met) and the drawn core in `signoff/vco_core.toml` (DRC, LVS, the core's own swing
+The same CI run holds four crossings of the ranges in `signoff/crossings.toml` (floor swing
+0.687 to 0.731, start-up 11.2 to 13.9 ns, all met) and the drawn core in `signoff/vco_core.toml` (DRC, LVS, the core's own swing
 row and a planted layout fault, all passed). Planted faults in `tests/faults` are each caught
 by the check they name in the configurations: a missing start-up device (startup_time), OUTP
 and OUTN loaded as for a route ten times too long (model_agreement), an unsynchronised reset
