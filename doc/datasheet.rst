@@ -158,7 +158,7 @@ project's own rows in ``signoff/ring_vco.toml``, the others are the specificatio
      - whole
    * - function_typical
      - 400 to 480 MHz at VTUNE 0.8 V, tt
-     - 402.3 MHz, 0.6 % above the lower limit. The ring runs at 440 MHz with VTUNE at 0.864 V.
+     - 402.3 MHz, 0.6 % above the lower limit
      - extracted
      - whole
    * - function_corners

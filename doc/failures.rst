@@ -177,9 +177,9 @@ ff_hot with high passives, 37 scratch runs):
 2. A current-source half longer than the diode half (0.7 against 0.35 µm): ratio 0.26.
 3. Every load at 12/0.45 µm, the floor device 25 % wider and the transconductor's resistor at
    6.3 kΩ: ratio 0.65 to 0.80 at all seven corners, f(0.2 V) at most 346 MHz, f(1.4 V) at least
-   537 MHz. The longer loads raise ``|Vt|`` and with it the overdrive at the floor. ss_cold pushing
-   rose from 1.2 to 11.4 %/V, and start-up took 55 to 68 ns at fs_hot and at ff_hot with high
-   passives.
+   537 MHz. The longer loads raise ``|Vt|`` and with it the overdrive at the floor. ss_cold
+   pushing rose from 1.2 to 11.4 %/V, and start-up took 55 to 68 ns at fs_hot and at ff_hot
+   with high passives.
 
 Split runs on attempt 3 found one cause for each of its two misses:
 
@@ -466,7 +466,9 @@ at 0.81 V, it runs in moderate inversion at 0.11 V of overdrive, where the squar
 The bench uses attempt 3, whose worst error is the smallest. The hand value misses the
 specification's 25 % at ff_hot, and the cause is that no single square-law gm and constant
 Early voltage holds for a tail between moderate inversion at 0.50 V of drain (ss_cold) and
-1.20 V of drain at 85 °C (ff_hot). The row stands in ``signoff/pending`` with its figure.
+1.20 V of drain at 85 °C (ff_hot). The row stands in ``signoff/pending`` with its figure. With
+the V-to-I at twice its current the tails sit at 0.61 V (ss_cold) to 1.27 V (ff_hot), and the
+CI run of 2026-12-25 gave +22.6 % at ss_cold and -30.8 % at ff_hot.
 
 Model and phase noise
 ---------------------

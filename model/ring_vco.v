@@ -15,9 +15,9 @@ module ring_vco #(
     reg phase = 1'b0;
 
     // TUNING LAW
-    // CKOUT against VTUNE at tt on the extracted core, from the curve bench (build/curves/tt)
-    // and the whole bench of the CI run of 2026-12-25 (0 V and VDD), interpolated linearly
-    // and held flat beyond both rails.
+    // CKOUT against VTUNE at tt on the extracted core, from the curve bench (make curves) and
+    // the whole bench of the CI run of 2026-12-25 (0 V and VDD), interpolated linearly and
+    // held flat beyond both rails.
     function automatic real frequency_mhz(input real vtune);
         real volts [0:8];
         real mhz [0:8];
