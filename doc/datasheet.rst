@@ -73,13 +73,18 @@ C is the capacitance of one ring node, and ``|Vt|`` and beta belong to the loads
 below the transconductor's threshold, near 0.45 V at tt, where the floor alone sets the
 frequency. At the top a cascode on the transconductor's drain bounds I_gm, which keeps the
 ring's headroom with VTUNE at VDD. The curve is therefore bent, and on the floor K_VCO falls
-towards zero. K_VCO at each corner's 440 MHz point lies between about 470 MHz/V (ss_hot) and
-780 MHz/V (ff_hot), taken over the 0.2 V step of the curve bench that holds 440 MHz
-(build/curves/CORNER, 2026-12-26), and the PLL's loop must allow for that range. It rose by
-about a quarter when the transconductor's resistor went from 3.1 to 2.5 kΩ, which gives xgm its
-drain room at ss_hot (doc/failures.rst). Interpolated
-along the same curves, the band of 400 to 480 MHz lies between about 0.58 V (ff_cold) and
-1.12 V (ss_hot) at the five corners.
+towards zero. Taken as secants over the 0.2 V step of the curve bench that holds each corner's
+440 MHz point, K_VCO lies between about 470 MHz/V (ss_hot) and 780 MHz/V (ff_hot)
+(build/curves/CORNER, 2026-12-26). At ss_hot the curve bends just above the 440 MHz point,
+inside that step, so the local K_VCO there is lower than the secant. From 440 to 480 MHz the
+ss_hot curve rises by only about 300 MHz/V on average, with 440 MHz at VTUNE 0.964 V in the push
+bench of the CI run of 2026-12-26 and 480 MHz at 1.096 V in the search of the duty bench
+(build/c8/duty_ss_hot, 2026-12-26, the first guesses in ringvco/bench.py). No run of the project
+measures df/dVTUNE at the point itself. The PLL's loop must therefore allow for a K_VCO below
+470 MHz/V at ss_hot as well as the 780 MHz/V of ff_hot. K_VCO rose by about a quarter when the
+transconductor's resistor went from 3.1 to 2.5 kΩ, which gives xgm its drain room at ss_hot
+(doc/failures.rst). Interpolated along the same curves, the band of 400 to 480 MHz lies between
+about 0.58 V (ff_cold) and 1.12 V (ss_hot) at the five corners.
 model/ring_vco.py fits this law at each corner to block simulations made at that corner.
 
 Ports

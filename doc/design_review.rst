@@ -1,16 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the
-requirements and the plan. They worked concrete cases through it (headroom, range, stability
-and start-up at the worst corner, the logic's sequences, CPU time) and reported only faults they
-could show. A second reading of the plan added two more cases (R1 and R2). A review of the first
-cut's netlists and waveforms, and of its drawn core, added R3 to R9, a review of the model, the
-logic and the hand analysis added R10 to R14, a reading of the first CI run of the whole
-added R15 and R16, and the work on pushing at 1.62 V, the hand r_id and CI time added R17 to
-R22. Every fix below is in the design or its benches. The last column names the
-bench, test or run that covers the case; "open" means that the part it needs is not built yet
-and the case stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements
+and the plan. They worked concrete cases through it (headroom, range, stability and start-up at
+the worst corner, the logic's sequences, CPU time) and reported only faults they could show. A
+second reading of the plan added two more cases (R1 and R2). A review of the first cut's
+netlists and waveforms, and of its drawn core, added R3 to R9, a review of the model, the logic
+and the hand analysis added R10 to R14, a reading of the first CI run of the whole added R15 and
+R16, the work on pushing at 1.62 V, the hand r_id and CI time added R17 to R22, and a reading of
+the datasheet added R23. Every fix below is in the design, its benches or the datasheet. The
+last column names the bench, test or run that covers the case; "open" means that the part it
+needs is not built yet and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -295,6 +295,12 @@ and the case stands in ``signoff/pending``.
        three configurations side by side.
      - CI prints each bench's time. The CI runs on a clean clone after the change, with every
        row of this table, took 1206 and 1093 s.
+   * - R23
+     - The datasheet gave 0.2 V secants as K_VCO at 440 MHz, and at ss_hot the curve bends
+       above that point.
+     - minor
+     - The datasheet calls them secants and gives ss_hot's 440 to 480 MHz slope.
+     - ``push`` in the CI run and ``duty`` in build/c8
 
 Recorded runs
 -------------
