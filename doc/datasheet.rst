@@ -78,9 +78,9 @@ towards zero. Taken as secants over the 0.2 V step of the curve bench that holds
 (build/curves/CORNER, 2026-12-26). At ss_hot the curve bends just above the 440 MHz point,
 inside that step, so the local K_VCO there is lower than the secant. From 440 to 480 MHz the
 ss_hot curve rises by only about 300 MHz/V on average, with 440 MHz at VTUNE 0.964 V in the push
-bench of the CI run of 2026-12-26 and 480 MHz at 1.096 V in the search of the duty bench
-(build/c8/duty_ss_hot, 2026-12-26, the first guesses in ringvco/bench.py). No run of the project
-measures df/dVTUNE at the point itself. The PLL's loop must therefore allow for a K_VCO below
+bench and 480 MHz at 1.096 V in the duty bench of the CI run of 2026-12-26
+(build/signoff/ring_vco/spec/push/ss_hot and duty/ss_hot). No run of the project measures
+df/dVTUNE at the point itself. The PLL's loop must therefore allow for a K_VCO below
 470 MHz/V at ss_hot as well as the 780 MHz/V of ff_hot. K_VCO rose by about a quarter when the
 transconductor's resistor went from 3.1 to 2.5 kΩ, which gives xgm its drain room at ss_hot
 (doc/failures.rst). Interpolated along the same curves, the band of 400 to 480 MHz lies between

@@ -300,7 +300,7 @@ needs is not built yet and the case stands in ``signoff/pending``.
        above that point.
      - minor
      - The datasheet calls them secants and gives ss_hot's 440 to 480 MHz slope.
-     - ``push`` in the CI run and ``duty`` in build/c8
+     - ``push`` and ``duty`` at ss_hot in the CI run
 
 Recorded runs
 -------------
