@@ -296,10 +296,9 @@ needs is not built yet and the case stands in ``signoff/pending``.
      - CI prints each bench's time. The CI runs on a clean clone after the change, with every
        row of this table, took 1206 and 1093 s.
    * - R23
-     - The datasheet gave 0.2 V secants as K_VCO at 440 MHz, and at ss_hot the curve bends
-       above that point.
+     - The datasheet gave 0.2 V secants as K_VCO at 440 MHz, but ss_hot bends above that point.
      - minor
-     - The datasheet calls them secants and gives ss_hot's 440 to 480 MHz slope.
+     - Called secants, with the ss_hot slope from 440 to 480 MHz.
      - ``push`` and ``duty`` at ss_hot in the CI run
 
 Recorded runs
