@@ -133,8 +133,9 @@ Results
 -------
 
 The figures below come from the last CI run on a clean clone on 2026-12-26 (``signoff run
-signoff/ring_vco.toml``, 1093 s for the whole of CI on 8 cores). The revision after it changed
-documents only.
+signoff/ring_vco.toml``, 1299 s for the whole of CI on 8 cores), which gave the same worst
+figures as the two runs of the same circuits before it. The revisions after it changed documents
+only.
 vco_core was simulated from its extracted layout (capacitance only) and the V-to-I, OTA and
 buffer from their schematics with junction areas and estimated wire loads, which the View
 column calls "extracted". Each figure spans the five corners (tt, ss_cold, ss_hot, ff_cold,

@@ -294,7 +294,7 @@ needs is not built yet and the case stands in ``signoff/pending``.
        ``start`` at 30 ps, each checked at tt and ff_cold against the bench before. CI runs the
        three configurations side by side.
      - CI prints each bench's time. The CI runs on a clean clone after the change, with every
-       row of this table, took 1206 and 1093 s.
+       row of this table, took 1206, 1093 and 1299 s.
    * - R23
      - The datasheet gave 0.2 V secants as K_VCO at 440 MHz, but ss_hot bends above that point.
      - minor

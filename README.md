@@ -48,9 +48,10 @@ attempts.
 ## Results
 
 Figures from `.ci/run` on a clean clone on 2026-12-26 (`signoff run signoff/ring_vco.toml`),
-with the extracted vco_core, at the five corners of the configuration. The whole of CI took
-1093 s (18.2 minutes) on 8 cores, and an earlier run of the same circuits took 1206 s with the
-same figures. Mismatch rows run their fixed-seed samples at tt unless the row names another
+with the extracted vco_core, at the five corners of the configuration. The last run took
+1299 s (21.7 minutes) for the whole of CI on 8 cores, on a revision that differs from this one
+in documents only. Two earlier runs of the same circuits took 1206 and 1093 s and gave the same
+worst figures. Mismatch rows run their fixed-seed samples at tt unless the row names another
 corner.
 
 | Row | Limit | Worst result | Corner |
