@@ -83,8 +83,8 @@ bench and 480 MHz at 1.096 V in the duty bench of the CI run of 2026-12-26
 df/dVTUNE at the point itself. The PLL's loop must therefore allow for a K_VCO below
 470 MHz/V at ss_hot as well as the 780 MHz/V of ff_hot. K_VCO rose by about a quarter when the
 transconductor's resistor went from 3.1 to 2.5 kΩ, which gives xgm its drain room at ss_hot
-(doc/failures.rst). Interpolated along the same curves, the band of 400 to 480 MHz lies between
-about 0.58 V (ff_cold) and 1.12 V (ss_hot) at the five corners.
+(doc/failures.rst). Over the five corners the band of 400 to 480 MHz lies between about 0.58 V
+(ff_cold, interpolated along the same curves) and the 1.096 V of ss_hot.
 model/ring_vco.py fits this law at each corner to block simulations made at that corner.
 
 Ports
